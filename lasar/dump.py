@@ -105,3 +105,17 @@ def merge(dumps):
         codes=np.concatenate([dump.codes for dump in dumps]),
         done=np.concatenate([dump.done for dump in dumps]),
     )
+
+
+def text(record):
+    lines = []
+    for index, (vin, code, done) in enumerate(zip(record.vin, record.codes, record.done)):
+        bits = " ".join(str((int(code) >> shift) & 1) for shift in range(5, -1, -1))
+        lines.append(f"conversion {index} vin {vin:.6f} bits {bits} done {int(done)}")
+    lines.append(f"conversions {len(lines)}")
+    return "\n".join(lines) + "\n"
+
+
+def drop_first(record):
+    """The record without its first conversion, the warm-up of a segment."""
+    return Dump(vin=record.vin[1:], codes=record.codes[1:], done=record.done[1:])

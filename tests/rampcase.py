@@ -1,5 +1,7 @@
 import numpy as np
 
+from lasar import dump
+
 LSB = 0.025
 
 
@@ -11,13 +13,10 @@ def ideal_ramp(steps=128):
 
 
 def dump_text(vin, codes, reverse_bits=False, count=None):
-    lines = []
-    for index, (level, code) in enumerate(zip(vin, codes)):
-        bits = [(code >> shift) & 1 for shift in range(5, -1, -1)]
-        if reverse_bits:
-            bits.reverse()
-        lines.append(
-            f"conversion {index} vin {level:.6f} bits {' '.join(map(str, bits))} done 1"
-        )
-    lines.append(f"conversions {len(codes) if count is None else count}")
-    return "\n".join(lines) + "\n"
+    if reverse_bits:
+        codes = [int(f"{code:06b}"[::-1], 2) for code in codes]
+    record = dump.Dump(vin=np.asarray(vin), codes=np.asarray(codes), done=np.ones(len(codes)))
+    text = dump.text(record)
+    if count is not None:
+        text = text.replace(f"conversions {len(codes)}\n", f"conversions {count}\n")
+    return text

@@ -1,0 +1,38 @@
+PYTHON ?= python3
+CONFIG := signoff/lasar.toml
+DECKS := convert convert80 settle testconv speedup shortramp
+
+.PHONY: sim test unit logic decks synth check-generated signoff pending clean
+
+sim:
+	signoff sim $(CONFIG) shortramp --corner tt | sed -n '/^shortramp/p'
+	grep '^conversion ' build/signoff/lasar.sim.shortramp/spec/shortramp/tt/run.log
+
+test: check-generated unit logic signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+logic:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/test_ctrl_tb rtl/test_ctrl.sv tb/test_ctrl_tb.sv
+	vvp -n build/logic/test_ctrl_tb
+
+decks:
+	$(PYTHON) benches/conversion.py $(DECKS)
+
+synth:
+	$(PYTHON) scripts/synth_test_ctrl.py
+
+check-generated: decks synth
+	git diff --exit-code -- $(DECKS:%=benches/%.sp) cells/test_ctrl.spice
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending (open items):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

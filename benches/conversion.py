@@ -1,0 +1,255 @@
+"""Conversion decks for the lasar benches.
+
+Writes the plain decks (convert, convert80, settle, testconv, speedup) when run as a
+script, and is imported by the command benches (ramp, trip) to write their segments.
+"""
+
+import argparse
+from dataclasses import dataclass
+from pathlib import Path
+
+LSB = 0.025
+EDGE = 100e-12
+CORE_PINS = "vdd 0 vinp vinn vrefp vrefn clk d5 d4 d3 d2 d1 d0 done"
+CODE_NODES = ["d5", "d4", "d3", "d2", "d1", "d0"]
+BENCH_DIR = Path(__file__).resolve().parent
+
+
+def centre(code):
+    """Differential input at the centre of a code."""
+    return (code - 31.5) * LSB
+
+
+@dataclass
+class Conversion:
+    vin: float
+    expected: int = None
+    period: float = 25e-9
+    high: float = 6.25e-9
+    test_slice: int = 0
+
+
+def starts(conversions):
+    times, now = [], 0.0
+    for conversion in conversions:
+        times.append(now)
+        now += conversion.period
+    return times, now
+
+
+def ns(value):
+    return f"{value * 1e9:.4f}n"
+
+
+def clock_source(conversions):
+    times, stop = starts(conversions)
+    points = []
+    for start, conversion in zip(times, conversions):
+        points += [(start, 0.0), (start + EDGE, 1.0),
+                   (start + conversion.high - EDGE, 1.0), (start + conversion.high, 0.0)]
+    points.append((stop, 0.0))
+    body = "\n".join(f"+ {ns(t)} {'{vdd}' if level else '0'}" for t, level in points)
+    return f"vclk clk_src 0 pwl(\n{body}\n+ )\nrclk clk_src clk 50\n"
+
+
+def input_sources(conversions):
+    times, _ = starts(conversions)
+    lines = []
+    for name, sign in (("vinp", 1), ("vinn", -1)):
+        points, previous = [], None
+        for start, conversion in zip(times, conversions):
+            level = 0.9 + sign * conversion.vin / 2
+            if previous is None:
+                points.append(f"+ 0 {level:.6f}")
+            elif level != previous:
+                points.append(f"+ {ns(start)} {previous:.6f} {ns(start + EDGE)} {level:.6f}")
+            previous = level
+        body = "\n".join(points)
+        lines.append(f"{name}_src {name}_src 0 pwl(\n{body}\n+ )\nr{name} {name}_src {name} 50")
+    return "\n".join(lines) + "\n"
+
+
+def test_sources(conversions):
+    """TEST and TSEL for lasar; TSEL follows each conversion's slice."""
+    times, _ = starts(conversions)
+    lines = ["vrst rst_n 0 pwl(0 0 2n 0 2.1n {vdd})", "vtck tck 0 0"]
+    tests = [1 if c.test_slice else 0 for c in conversions]
+    selects = [max(c.test_slice - 1, 0) for c in conversions]
+    for name, values in (("test", tests),
+                         ("tsel1", [s >> 1 for s in selects]),
+                         ("tsel0", [s & 1 for s in selects])):
+        points, previous = [], None
+        for start, value in zip(times, values):
+            if previous is None:
+                points.append(f"0 {'{vdd}' if value else '0'}")
+            elif value != previous:
+                points.append(f"{ns(start + 0.5e-9)} {'{vdd}' if previous else '0'} "
+                              f"{ns(start + 0.6e-9)} {'{vdd}' if value else '0'}")
+            previous = value
+        lines.append(f"v{name} {name} 0 pwl({' '.join(points)})")
+    return "\n".join(lines) + "\n"
+
+
+def control(conversions, saves, wrdata=None, code_error=True, power=True, extra=()):
+    times, stop = starts(conversions)
+    lines = [".control", "save " + " ".join(saves), f"tran 0.1n {ns(stop)}",
+             "let half = v(vdd_src)[0]/2", "let worst = 0", ""]
+    for index, (start, conversion) in enumerate(zip(times, conversions)):
+        strobe = ns(start + conversion.period - 0.3e-9)
+        tag = f"c{index}"
+        lines.append(f"* conversion {index}")
+        for node in CODE_NODES + ["done"]:
+            lines.append(f"meas tran {tag}_{node} find v({node}) at={strobe}")
+        bits = [f"{tag}_{node}_bit" for node in CODE_NODES]
+        for node, bit in zip(CODE_NODES, bits):
+            lines.append(f"let {bit} = {tag}_{node} gt half")
+        lines.append(f"let {tag}_done_bit = {tag}_done gt half")
+        lines.append(f"let {tag}_code = " + " + ".join(
+            f"{2 ** (5 - i)}*{bit}" for i, bit in enumerate(bits)))
+        record = " ".join(f"$&{bit}" for bit in bits)
+        lines.append(f'echo "conversion {index} vin {conversion.vin:.6f} bits {record} '
+                     f'done $&{tag}_done_bit"')
+        if code_error and conversion.expected is not None:
+            lines += [f"let {tag}_error = abs({tag}_code - {conversion.expected})",
+                      f"if {tag}_done_bit lt 1",
+                      f"  let {tag}_error = 64",
+                      "end",
+                      f"if {tag}_error gt worst",
+                      f"  let worst = {tag}_error",
+                      "end"]
+        lines.append("")
+    lines.append(f'echo "conversions {len(conversions)}"')
+    if code_error:
+        lines.append('echo "code_error_lsb = $&worst"')
+    if power:
+        lines += ["",
+                  "* supply and reference power over whole conversions",
+                  "let power = -v(vdd_src)*i(vsupply) - v(vrefp_src)*i(vrefp_src)"
+                  " - v(vrefn_src)*i(vrefn_src)",
+                  "let energy = integ(power)",
+                  f"let power_mw = 1e3*energy[length(energy)-1]/{stop:.6e}",
+                  'echo "power_mw = $&power_mw"']
+    if extra:
+        lines += [""] + list(extra)
+    if wrdata:
+        lines += ["", "set wr_singlescale", "set wr_vecnames",
+                  f"wrdata {wrdata} " + " ".join(saves)]
+    lines += ["rusage totalcputime", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def deck(title, conversions, top="lasar_core", saves=(), wrdata=None, code_error=True,
+         power=True, header=None, netlist=None, root=".", extra=()):
+    parts = [title]
+    if header:
+        parts.append(f".include {header}\n.include {netlist}")
+    parts.append(f".include {root}/cells/lasar_core.spice")
+    if top == "lasar":
+        parts.append(f".include {root}/cells/lasar.spice")
+    parts.append(f".include {root}/benches/supplies.inc\n")
+    parts.append("* clock through 50 ohm, 100 ps edges\n" + clock_source(conversions))
+    parts.append("* inputs through 50 ohm, changed at the start of each track phase\n"
+                 + input_sources(conversions))
+    if top == "lasar":
+        parts.append("* test controls\n" + test_sources(conversions))
+        parts.append(f"xadc {CORE_PINS} test tsel1 tsel0 tck rst_n tdo lasar\n")
+    else:
+        parts.append(f"xcore {CORE_PINS} 0 0 0 0 0 lasar_core\n")
+    parts.append("* output loads\n" + "\n".join(
+        f"c{node} {node} 0 10f" for node in CODE_NODES + ["done"]) + "\n")
+    base = ["v(vdd_src)", "v(vrefp_src)", "v(vrefn_src)", "i(vsupply)", "i(vrefp_src)",
+            "i(vrefn_src)", "v(clk)", "v(done)"] + [f"v({node})" for node in CODE_NODES]
+    parts.append(control(conversions, base + list(saves), wrdata, code_error, power, extra))
+    parts.append(".end")
+    return "\n".join(parts) + "\n"
+
+
+def firing_saves(prefix):
+    nodes = [f"{prefix}.ck{k}" for k in range(1, 5)]
+    nodes += [f"{prefix}.top{side}{k}" for k in range(1, 5) for side in "pn"]
+    nodes += [f"{prefix}.b{k}_{bit}" for k in range(1, 5) for bit in range(6)]
+    return [f"v({node})" for node in nodes]
+
+
+SPREAD = [0, 63, 4, 59, 8, 55, 13, 50, 17, 46, 21, 42, 25, 38, 29, 34]
+SETTLE = [0, 63, 31, 32, 8, 16, 7, 15, 48, 47]
+TEST_CODES = [21, 42]
+GENERATED = "* generated by python3 benches/conversion.py; edit that script, not this deck"
+
+
+def plain_decks():
+    fast = dict(period=12.5e-9, high=3.125e-9)
+    slow = dict(period=50e-9, high=12.5e-9)
+    test_saves = firing_saves("xadc.xcore") + ["v(test)", "v(tsel1)", "v(tsel0)"]
+    return {
+        "convert": deck("lasar convert at 40 MS/s",
+                        [Conversion(centre(c), c) for c in SPREAD]),
+        "convert80": deck("lasar convert at 80 MS/s",
+                          [Conversion(centre(c), c, **fast) for c in SPREAD], power=False),
+        "settle": deck("lasar residue settling, back-to-back conversions",
+                       [Conversion(centre(c), c) for c in SETTLE], saves=firing_saves("xcore"),
+                       wrdata="waves.txt", code_error=False, power=False),
+        "testconv": deck("lasar test-mode conversions on every slice",
+                         [Conversion(centre(c), c, test_slice=s, **slow)
+                          for s in (1, 2, 3, 4) for c in TEST_CODES],
+                         top="lasar", saves=test_saves, wrdata="waves.txt", power=False),
+        "shortramp": deck("lasar short ramp at 40 MS/s",
+                          [Conversion(-0.7875 + 0.225 * i) for i in range(8)],
+                          code_error=False, power=False),
+        "speedup": deck("lasar look-ahead against test-mode conversion time",
+                        [Conversion(centre(21), 21), Conversion(centre(21), 21, test_slice=1, **slow)],
+                        top="lasar", power=False, extra=[
+                            "meas tran lookahead_s trig v(clk) val=$&half fall=1"
+                            " targ v(done) val=$&half rise=1",
+                            "meas tran test_s trig v(clk) val=$&half fall=2"
+                            " targ v(done) val=$&half rise=2",
+                            "let ratio = test_s/lookahead_s",
+                            'echo "ratio = $&ratio"']),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the plain conversion decks")
+    parser.add_argument("names", nargs="*", help="decks to write (default: all)")
+    args = parser.parse_args(argv)
+    decks = plain_decks()
+    for name in args.names or decks:
+        title, body = decks[name].split("\n", 1)
+        (BENCH_DIR / f"{name}.sp").write_text(f"{title}\n{GENERATED}\n{body}")
+
+
+if __name__ == "__main__":
+    main()
+
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+
+
+def run_decks(decks, folder, workers=None):
+    """Runs each deck in a folder of its own, all at once, one thread each."""
+    import os
+    import subprocess
+    from concurrent.futures import ThreadPoolExecutor
+
+    folder = Path(folder)
+    workers = workers or min(len(decks), os.cpu_count() or 1)
+
+    def run(item):
+        name, text = item
+        place = folder / name
+        place.mkdir(parents=True, exist_ok=True)
+        (place / ".spiceinit").write_text(SPICEINIT)
+        (place / "run.sp").write_text(text)
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, capture_output=True,
+                                text=True, timeout=3600)
+        log = result.stdout + result.stderr
+        (place / "run.log").write_text(log)
+        failures = [line for line in log.splitlines()
+                    if line.lstrip().lower().startswith(("error", "fatal"))]
+        if result.returncode != 0 or failures:
+            raise RuntimeError(f"ngspice failed in {place} (exit {result.returncode}): "
+                               f"{failures[:3]}")
+        return name, log
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return dict(pool.map(run, decks.items()))

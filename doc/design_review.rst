@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working
+concrete cases by hand. A second reading of the plan and the specification added cases
+R1 to R3. Each row gives the failing case, its severity, the fix now in the design and the
+test or run that covers it. "Not yet built" names the part of the work that brings the
+cover, and the item stays in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - d1 = 0 switches three DACs at once. With 40 pF of decoupling and 10 ohm plus 1 nH
+       to the source, the reference droops 18 mV and the firing slice sees 5 to 12 mV of
+       residue error at ff.
+     - breaks ``dac_settling``
+     - 1.5 um units (0.43 pC for that event) and ``refcap`` of at least 150 pF.
+     - ``settle`` bench at every corner (codes 0, 63, 31, 32, 7, 8, 15, 16, 47, 48 back to
+       back). The model's droop term is not yet built (model).
+   * - 2
+     - A ready signal taken from the RS latch alone never moves when a decision repeats
+       (code 63), so the conversion stalls. A NAND of the StrongArm nodes races the latch.
+     - breaks function
+     - Completion ``RDY`` from the latch and the StrongArm nodes together, trailing the
+       decision by a register setup.
+     - Project rows ``rdy_margin`` and ``rdy_errors`` (``rdymargin`` bench, every corner,
+       alternating decisions); ``convert`` at codes 0 and 63.
+   * - 3
+     - The offset deck's comparator has its own mismatch draw, so the trip error against
+       it has a sigma of 4.2 mV and passes on only some seeds.
+     - breaks ``trip_point``
+     - The comparator's offset is read on the same instance, in the same ngspice session,
+       as the differential input on its top plates when it fires at the trip point.
+     - ``trip`` bench.
+   * - 4
+     - With TSEL = 3 the start pulse reaches only ``clksel_ba``, so CK3 never rises.
+     - breaks ``trip_point`` and the tester
+     - ``sar_logic`` drives a second start, STARTB = START and TEST and (TS3 or TS4), into
+       ``clksel_ab``.
+     - ``trip`` and ``testconv`` benches on all four slices.
+   * - 5
+     - DAC3 and DAC4 take their hypotheses on the sampling edge, about when the boosted gate
+       falls, and move charge into the shared input.
+     - margin on the ramp rows
+     - START is a delayed copy of the falling CLK, placed after the boosted-gate fall.
+     - ``settle`` bench waveforms. The printed margin from gate fall to the first
+       bottom-plate move is not yet built (settle bench, next step).
+   * - 6
+     - 2,000 transistors at 38 to 54 s per conversion make CI take an hour.
+     - CI time
+     - Normal-mode benches use ``lasar_core``; the ramp runs in eight parallel segments.
+     - CI log; the README records CPU time per conversion and the CI time.
+   * - 7
+     - With 4 mV offset sigma and 0.5% parasitic spread, DNL fails 0.75 LSB on a third of
+       seed sets.
+     - breaks ``model_dnl``
+     - Offset sigma of 2.5 mV from 6 um^2 input devices, equal top-plate routing.
+     - ``offset`` bench (30 seeds). ``model_dnl`` and ``model_inl`` are not yet built (model).
+   * - 8
+     - At track start the boosted gate jumps to the new input plus VDD while the top plate
+       still holds the old sample, about 2.4 V across the switch at ff.
+     - reliability
+     - Slew-limited gate rise in the sampler.
+     - Project row ``sampler_stress`` (``stress`` bench, alternating full-scale samples).
+   * - 9
+     - A TDO shift register loaded at every DONE never holds a frame, and a copy taken
+       during capture mixes two codes.
+     - breaks the tester readout
+     - DONE from the d6 register; request and acknowledge between the TCK and DONE sides.
+     - ``tb/test_ctrl_tb.sv`` in Icarus with TCK at a non-integer ratio to DONE. The
+       ``logic`` bench around the model is not yet built (model).
+   * - 10
+     - A test-mode bit takes about 3 ns at ss, so six bits overrun a 40 MS/s window.
+     - breaks the tester at ss
+     - Test mode runs at 20 MS/s, and a frame without DONE is sent as invalid.
+     - ``testconv`` bench at 20 MS/s at every corner.
+   * - 11
+     - The loop margin was stated twice with different factors.
+     - margin
+     - One rule: the analog loop is at most 0.7 times the shortest digital loop.
+     - ``settle`` bench (residue error at every firing).
+   * - 12
+     - A late d1 just before the cut-off leaves the trial code 16 LSB from the true one.
+     - minor
+     - The bound is stated only for a pending slow decision.
+     - None; stated in the datasheet.
+   * - R1
+     - A near-zero residue lets both StrongArm nodes fall together below the NAND
+       threshold, the latch shows OUTP = OUTN = 1 and RDY fires both hypothesis slices.
+     - breaks function (many LSB)
+     - RDY = OUTP and not OUTN and (N node low) and (P node high), or the mirror term, so
+       an undecided state never raises RDY.
+     - Project rows ``rdy_margin`` and ``rdy_errors`` at every corner, with inputs of both
+       signs down to microvolts.
+   * - R2
+     - The trip search ends after d1, so a slice whose return path never refires, or
+       refires before its DAC settles, still passes ``trip_point``.
+     - breaks the tester
+     - Full test-mode conversions are simulated on every slice.
+     - Project rows ``test_code_error``, ``test_firing_errors`` and ``test_residue``
+       (``testconv`` bench, codes 21 and 42 on every slice, every corner).
+   * - R3
+     - TDO has no frame marker, so a frame read one TCK early halves the code, and a dead
+       slice's idle TDO reads as a code.
+     - breaks the tester readout
+     - Frame of idle 0, start bit 1, valid bit, six data bits. A request that sees no
+       acknowledge within a stated number of TCK cycles is cancelled and sent with
+       valid = 0.
+     - ``tb/test_ctrl_tb.sv`` (frames, timeout frame, late acknowledge).

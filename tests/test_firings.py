@@ -1,0 +1,90 @@
+import numpy as np
+import pytest
+
+from lasar import firings
+
+VDD = 1.8
+CODE = 42
+ORDER = [1, 3, 2, 3, 2, 3]
+
+
+def pulse(time, start, width=0.2e-9):
+    return np.where((time >= start) & (time < start + width), VDD, 0.0)
+
+
+def one_conversion(error_mv=0.0, order=ORDER):
+    """A 25 ns conversion whose comparators fire in the given order.
+
+    Every DAC moves 0.5 ns before its firing, and slice 1's residue is left
+    error_mv short of its final value when it fires the first time.
+    """
+    time = np.arange(0, 25.0e-9, 2e-12)
+    table = {"time": time, "vdd_src": np.full_like(time, VDD)}
+    table["clk"] = np.where(time < 6.25e-9, VDD, 0.0)
+    table["clk"][-1] = VDD
+    for node, bit in zip(firings.CODE_NODES, [(CODE >> s) & 1 for s in range(5, -1, -1)]):
+        table[node] = np.full_like(time, VDD * bit)
+    fire = [8e-9 + 1.5e-9 * n for n in range(6)]
+    for k in firings.SLICES:
+        clock = np.zeros_like(time)
+        for t, slice_number in zip(fire, order):
+            if slice_number == k:
+                clock += pulse(time, t)
+        table[f"xcore.ck{k}"] = clock
+        for bit in range(6):
+            table[f"xcore.b{k}_{bit}"] = np.zeros_like(time)
+        table[f"xcore.topp{k}"] = np.full_like(time, 0.9)
+        table[f"xcore.topn{k}"] = np.full_like(time, 0.9)
+    move = fire[0] - 0.5e-9
+    table["xcore.b1_4"] = np.where(time > move, VDD, 0.0)
+    tau = 0.5e-9 / np.log(100e-3 / (error_mv * 1e-3)) if error_mv else 1e-12
+    step = 0.1 * (1 - np.exp(-np.clip(time - move, 0, None) / tau))
+    table["xcore.topp1"] = 0.9 + step / 2
+    table["xcore.topn1"] = 0.9 - step / 2
+    return table
+
+
+def test_expected_order_follows_the_table():
+    assert firings.expected_order(CODE) == ORDER
+    assert firings.expected_order(0) == [1, 4, 2, 4, 2, 4]
+    assert firings.expected_order(63) == [1, 3, 1, 3, 1, 3]
+    assert firings.expected_order(21, test_slice=3) == [3] * 6
+
+
+def test_clean_conversion():
+    result = firings.analyse(one_conversion())
+    assert result["firing_errors"] == 0
+    assert result["residue_error_mv"] < 0.01
+
+
+def test_swapped_selector_outputs_are_caught():
+    table = one_conversion()
+    table["xcore.ck3"], table["xcore.ck4"] = table["xcore.ck4"], table["xcore.ck3"]
+    assert firings.analyse(table)["firing_errors"] == 1
+
+
+def test_residue_error_at_firing():
+    result = firings.analyse(one_conversion(error_mv=5.0))
+    assert result["residue_error_mv"] == pytest.approx(5.0, rel=0.05)
+    assert result["worst"][1] == 1
+
+
+def test_missing_vector_fails():
+    table = one_conversion()
+    del table["xcore.ck2"]
+    with pytest.raises(firings.WaveformError, match="ck2"):
+        firings.analyse(table)
+
+
+def test_reads_wrdata_and_fails_on_garbage(tmp_path):
+    table = one_conversion()
+    names = list(table)
+    path = tmp_path / "waves.txt"
+    np.savetxt(path, np.column_stack([table[n] for n in names]), header=" ".join(names),
+               comments="")
+    assert firings.analyse(firings.read_table(path))["firing_errors"] == 0
+    path.write_text("time v(clk)\n0 1\n1e-9 oops\n")
+    with pytest.raises(firings.WaveformError):
+        firings.read_table(path)
+    with pytest.raises(firings.WaveformError):
+        firings.read_table(tmp_path / "absent.txt")
