@@ -1,5 +1,5 @@
 * supplies and references with their source impedances
-.param vref_span=0.9
+.param vref_span=0.867
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 1
 vrefp_src vrefp_src 0 {0.9+vref_span/2}

@@ -152,6 +152,9 @@ def main(argv=None):
         index, k, t_fire = result["worst"]
         print(f"worst residue: conversion {index}, slice {k}, firing at {t_fire * 1e9:.3f} ns")
     print(f"firing_errors = {result['firing_errors']}")
+    if result["firing_errors"]:
+        print("residue error not given: a conversion did not fire as the switching table says")
+        return 0
     print(f"residue_error_mv = {result['residue_error_mv']:.4f}")
     return 0
 

@@ -88,3 +88,17 @@ def test_reads_wrdata_and_fails_on_garbage(tmp_path):
         firings.read_table(path)
     with pytest.raises(firings.WaveformError):
         firings.read_table(tmp_path / "absent.txt")
+
+
+def test_no_residue_figure_without_firings(tmp_path, capsys):
+    table = one_conversion()
+    for k in firings.SLICES:
+        table[f"xcore.ck{k}"] = np.zeros_like(table["time"])
+    names = list(table)
+    path = tmp_path / "waves.txt"
+    np.savetxt(path, np.column_stack([table[n] for n in names]), header=" ".join(names),
+               comments="")
+    assert firings.main([str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "firing_errors = 1" in out
+    assert "residue_error_mv" not in out
