@@ -20,12 +20,13 @@ logic:
 
 decks:
 	$(PYTHON) benches/conversion.py $(DECKS)
+	$(PYTHON) scripts/logicsim_bench.py > benches/logicsim.sp
 
 synth:
-	$(PYTHON) scripts/synth_test_ctrl.py
+	TMPDIR=/tmp yosys -q -c scripts/synth_test_ctrl.tcl
 
 check-generated: decks synth
-	git diff --exit-code -- $(DECKS:%=benches/%.sp) cells/test_ctrl.spice
+	git diff --exit-code -- $(DECKS:%=benches/%.sp) benches/logicsim.sp cells/test_ctrl.spice
 
 signoff:
 	signoff run $(CONFIG)

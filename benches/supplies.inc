@@ -1,4 +1,5 @@
 * supplies and references with their source impedances
+* span is 0.8 V times (dac total + top-plate parasitic) / dac total, 8.4% parasitic at tt
 .param vref_span=0.867
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 1
