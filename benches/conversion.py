@@ -27,6 +27,21 @@ class Conversion:
     period: float = 25e-9
     high: float = 6.25e-9
     test_slice: int = 0
+    recorded: bool = True
+
+
+WARM_UPS = 3
+
+
+def warm_up(first, cycles=WARM_UPS):
+    """Short clock cycles that pump the sampler's boosters up from the operating point.
+
+    The operating point leaves the boot capacitors and top plates at arbitrary charge, so
+    the first real sample is taken only after these cycles. Their cut-off conversions are
+    not recorded.
+    """
+    return [Conversion(first.vin, period=6e-9, high=2e-9, test_slice=first.test_slice,
+                       recorded=False) for _ in range(cycles)]
 
 
 def starts(conversions):
@@ -94,7 +109,8 @@ def control(conversions, saves, wrdata=None, code_error=True, power=True, extra=
     times, stop = starts(conversions)
     lines = [".control", "save " + " ".join(saves), f"tran 0.1n {ns(stop)}",
              "let half = v(vdd_src)[0]/2", "let worst = 0", ""]
-    for index, (start, conversion) in enumerate(zip(times, conversions)):
+    recorded = [(start, c) for start, c in zip(times, conversions) if c.recorded]
+    for index, (start, conversion) in enumerate(recorded):
         strobe = ns(start + conversion.period - 0.3e-9)
         tag = f"c{index}"
         lines.append(f"* conversion {index}")
@@ -118,7 +134,7 @@ def control(conversions, saves, wrdata=None, code_error=True, power=True, extra=
                       f"  let worst = {tag}_error",
                       "end"]
         lines.append("")
-    lines.append(f'echo "conversions {len(conversions)}"')
+    lines.append(f'echo "conversions {len(recorded)}"')
     if code_error:
         lines.append('echo "code_error_lsb = $&worst"')
     if power:
@@ -127,7 +143,9 @@ def control(conversions, saves, wrdata=None, code_error=True, power=True, extra=
                   "let power = -v(vdd_src)*i(vsupply) - v(vrefp_src)*i(vrefp_src)"
                   " - v(vrefn_src)*i(vrefn_src)",
                   "let energy = integ(power)",
-                  f"let power_mw = 1e3*energy[length(energy)-1]/{stop:.6e}",
+                  f"meas tran energy_start find energy at={ns(recorded[0][0])}",
+                  f"let power_mw = 1e3*(energy[length(energy)-1] - energy_start)"
+                  f"/{stop - recorded[0][0]:.6e}",
                   'echo "power_mw = $&power_mw"']
     if extra:
         lines += [""] + list(extra)
@@ -140,6 +158,7 @@ def control(conversions, saves, wrdata=None, code_error=True, power=True, extra=
 
 def deck(title, conversions, top="lasar_core", saves=(), wrdata=None, code_error=True,
          power=True, header=None, netlist=None, root=".", extra=()):
+    conversions = warm_up(conversions[0]) + list(conversions)
     parts = [title]
     if header:
         parts.append(f".include {header}\n.include {netlist}")
@@ -181,6 +200,9 @@ def plain_decks():
     fast = dict(period=12.5e-9, high=3.125e-9)
     slow = dict(period=50e-9, high=12.5e-9)
     test_saves = firing_saves("xadc.xcore") + ["v(test)", "v(tsel1)", "v(tsel0)"]
+    speed = [Conversion(centre(21), 21), Conversion(centre(21), 21, test_slice=1, **slow)]
+    times, _ = starts(warm_up(speed[0]) + speed)
+    first, second = times[WARM_UPS], times[WARM_UPS + 1]
     return {
         "convert": deck("lasar convert at 40 MS/s",
                         [Conversion(centre(c), c) for c in SPREAD]),
@@ -196,13 +218,12 @@ def plain_decks():
         "shortramp": deck("lasar short ramp at 40 MS/s",
                           [Conversion(-0.7875 + 0.225 * i) for i in range(8)],
                           code_error=False, power=False),
-        "speedup": deck("lasar look-ahead against test-mode conversion time",
-                        [Conversion(centre(21), 21), Conversion(centre(21), 21, test_slice=1, **slow)],
+        "speedup": deck("lasar look-ahead against test-mode conversion time", speed,
                         top="lasar", power=False, extra=[
-                            "meas tran lookahead_s trig v(clk) val=$&half fall=1"
-                            " targ v(done) val=$&half rise=1",
-                            "meas tran test_s trig v(clk) val=$&half fall=2"
-                            " targ v(done) val=$&half rise=2",
+                            f"meas tran lookahead_s trig v(clk) val=$&half fall=1 td={ns(first)}"
+                            f" targ v(done) val=$&half rise=1 td={ns(first)}",
+                            f"meas tran test_s trig v(clk) val=$&half fall=1 td={ns(second)}"
+                            f" targ v(done) val=$&half rise=1 td={ns(second)}",
                             "let ratio = test_s/lookahead_s",
                             'echo "ratio = $&ratio"']),
     }

@@ -13,7 +13,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from conversion import CORE_PINS, Conversion, clock_source, run_decks, test_sources  # noqa: E402
+from conversion import (CORE_PINS, Conversion, clock_source, ns, run_decks, starts,  # noqa: E402
+                        test_sources, warm_up)
 from lasar.slices import worst_slice  # noqa: E402
 
 SPAN = 0.03
@@ -25,9 +26,12 @@ def slice_deck(slice_number, header, netlist, root):
     core = "xadc.xcore"
     conversion = Conversion(0.0, period=WINDOW.period, high=WINDOW.high,
                             test_slice=slice_number)
+    cycles = warm_up(conversion) + [conversion]
+    times, stop = starts(cycles)
+    begin = ns(times[-1] + conversion.high)
     others = [k for k in (1, 2, 3, 4) if k != slice_number]
     checks = "\n".join(
-        f"  meas tran other{k} max v({core}.ck{k})\n"
+        f"  meas tran other{k} max v({core}.ck{k}) from={begin}\n"
         f"  if other{k} gt half\n    let errors = errors + 1\n  end" for k in others)
     return f"""lasar trip point of slice {slice_number}
 .include {header}
@@ -37,10 +41,10 @@ def slice_deck(slice_number, header, netlist, root):
 .include {root}/benches/supplies.inc
 .param vtrip=0
 
-{clock_source([conversion])}
+{clock_source(cycles)}
 vinp vinp 0 {{0.9+vtrip/2}}
 vinn vinn 0 {{0.9-vtrip/2}}
-{test_sources([conversion])}
+{test_sources(cycles)}
 xadc {CORE_PINS} test tsel1 tsel0 tck rst_n tdo lasar
 cdone done 0 10f
 
@@ -54,15 +58,15 @@ while step < {STEPS}
   let middle = (low + high)/2
   alterparam vtrip = $&middle
   reset
-  tran 0.05n {WINDOW.period * 1e9:.3f}n
+  tran 0.05n {ns(stop)}
   let half = v(vdd_src)[0]/2
-  meas tran firing max v({core}.ck{slice_number})
+  meas tran firing max v({core}.ck{slice_number}) from={begin}
   if firing lt half
     let errors = errors + 1
   end
 {checks}
-  meas tran fire when v({core}.ck{slice_number})=$&half rise=1
-  meas tran decision find v({core}.outp{slice_number}) at={(WINDOW.period - 0.1e-9) * 1e9:.3f}n
+  meas tran fire when v({core}.ck{slice_number})=$&half rise=1 td={begin}
+  meas tran decision find v({core}.outp{slice_number}) at={ns(stop - 0.1e-9)}
   meas tran top_p find v({core}.topp{slice_number}) at=$&fire
   meas tran top_n find v({core}.topn{slice_number}) at=$&fire
   let offset = top_p - top_n

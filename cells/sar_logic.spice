@@ -4,8 +4,22 @@
 + Q5 Q4 Q3 Q2 Q1 Q0 DONE STOP START STARTB STOPB
 
 * decision clock and track reset
-* or4_4 drives the 14 register clocks directly, a buffer would add to the analog loop
-Xrclk RDY1 RDY2 RDY3 RDY4 VSS VSS VDD VDD rclk sky130_fd_sc_hd__or4_4
+* Each RDY rising edge makes one clock pulse. RDY stays high until its slice has precharged, which
+* can leave under 0.5 ns before the next slice's RDY, and an or4 of the levels merged the two.
+* The early copy also delays the edge for the decision mux's setup.
+Xrdy1_early RDY1 VSS VSS VDD VDD rdy1_early sky130_fd_sc_hd__clkdlybuf4s15_1
+Xrdy1_late RDY1 VSS VSS VDD VDD rdy1_late sky130_fd_sc_hd__clkdlybuf4s50_1 $ sets the pulse width
+Xpulse1 rdy1_late rdy1_early VSS VSS VDD VDD pulse1 sky130_fd_sc_hd__and2b_1
+Xrdy2_early RDY2 VSS VSS VDD VDD rdy2_early sky130_fd_sc_hd__clkdlybuf4s15_1
+Xrdy2_late RDY2 VSS VSS VDD VDD rdy2_late sky130_fd_sc_hd__clkdlybuf4s50_1 $ sets the pulse width
+Xpulse2 rdy2_late rdy2_early VSS VSS VDD VDD pulse2 sky130_fd_sc_hd__and2b_1
+Xrdy3_early RDY3 VSS VSS VDD VDD rdy3_early sky130_fd_sc_hd__clkdlybuf4s15_1
+Xrdy3_late RDY3 VSS VSS VDD VDD rdy3_late sky130_fd_sc_hd__clkdlybuf4s50_1 $ sets the pulse width
+Xpulse3 rdy3_late rdy3_early VSS VSS VDD VDD pulse3 sky130_fd_sc_hd__and2b_1
+Xrdy4_early RDY4 VSS VSS VDD VDD rdy4_early sky130_fd_sc_hd__clkdlybuf4s15_1
+Xrdy4_late RDY4 VSS VSS VDD VDD rdy4_late sky130_fd_sc_hd__clkdlybuf4s50_1 $ sets the pulse width
+Xpulse4 rdy4_late rdy4_early VSS VSS VDD VDD pulse4 sky130_fd_sc_hd__and2b_1
+Xrclk pulse1 pulse2 pulse3 pulse4 VSS VSS VDD VDD rclk sky130_fd_sc_hd__or4_4 $ drives the 14 register clocks
 Xclk_n CLK VSS VSS VDD VDD clk_n sky130_fd_sc_hd__inv_2
 * estimated wire load
 Crclk rclk VSS 12f

@@ -94,22 +94,43 @@ def test_slice_at(table, at, half):
     return int(select) + 1
 
 
+def dac_code(table, time, bits, k, at, half):
+    code = 0
+    for bit in range(5, -1, -1):
+        code = 2 * code + int(sample(time, vector(table, bits.format(slice=k, bit=bit)), at) > half)
+    return code
+
+
 def analyse(table, dac_bits="xcore.b{slice}_{bit}", tops="xcore.top{side}{slice}",
-            clocks="xcore.ck{slice}"):
+            clocks="xcore.ck{slice}", skip=0):
+    """Firing order of every conversion, and the worst residue error at a firing.
+
+    A residue is read where its CK starts to rise (10% of the supply), before the
+    comparator's own kickback. Its final value is taken from charge conservation: the top-plate voltage
+    held when sampling ends, less one step per code away from 100000. The step is fitted
+    over every firing of the run, so the top-plate parasitic need not be known. A residue
+    that has not settled, a reference droop or a kickback that has not recovered when the
+    slice fires shows as the distance from that line.
+    """
     time = vector(table, "time")
     half = float(np.max(vector(table, "vdd_src"))) / 2
-    fire_times = {k: crossings(time, vector(table, clocks.format(slice=k)), half, True)
-                  for k in SLICES}
-    moves = {}
+    fire_times, fire_starts = {}, {}
     for k in SLICES:
-        edges = [crossings(time, vector(table, dac_bits.format(slice=k, bit=bit)), half, rising)
-                 for bit in range(6) for rising in (True, False)]
-        moves[k] = np.sort(np.concatenate(edges))
+        clock = vector(table, clocks.format(slice=k))
+        fire_times[k] = crossings(time, clock, half, True)
+        starts = crossings(time, clock, 0.2 * half, True)
+        fire_starts[k] = {t: starts[starts <= t][-1] for t in fire_times[k]}
+    moves = []
+    for k in SLICES:
+        for bit in range(6):
+            values = vector(table, dac_bits.format(slice=k, bit=bit))
+            moves += [crossings(time, values, half, rising) for rising in (True, False)]
+    moves = np.sort(np.concatenate(moves))
     residue = {k: vector(table, tops.format(side="p", slice=k))
                - vector(table, tops.format(side="n", slice=k)) for k in SLICES}
 
-    records, firing_errors, worst = [], 0, (0.0, None)
-    for index, (start, end) in enumerate(windows(table, half)):
+    records, firing_errors, points = [], 0, []
+    for index, (start, end) in enumerate(windows(table, half)[skip:]):
         strobe = end - 0.3e-9
         code = 0
         for node in CODE_NODES:
@@ -120,27 +141,44 @@ def analyse(table, dac_bits="xcore.b{slice}_{bit}", tops="xcore.top{side}{slice}
         expected = expected_order(code, test_slice)
         if order != expected:
             firing_errors += 1
+        first_move = moves[(moves > start) & (moves < end)]
+        held = (first_move[0] if first_move.size else end) - GUARD
         for t_fire, k in firings:
-            later = moves[k][moves[k] > t_fire]
-            settled_at = min(later[0] if later.size else end, end) - GUARD
-            error = abs(sample(time, residue[k], t_fire) - sample(time, residue[k], settled_at))
-            if error > worst[0]:
-                worst = (error, (index, k, t_fire))
+            # the residue is read where CK starts to rise, ahead of the kickback
+            at = fire_starts[k][t_fire]
+            steps = dac_code(table, time, dac_bits, k, at, half) - 32
+            points.append((index, k, t_fire, steps, sample(time, residue[k], held),
+                           sample(time, residue[k], at)))
         records.append((index, code, test_slice, order, expected))
+
+    worst, errors, step = (0.0, None), [], 0.0
+    if points:
+        steps = np.array([p[3] for p in points], dtype=float)
+        drop = np.array([p[4] - p[5] for p in points])
+        step = float(steps @ drop / (steps @ steps)) if np.any(steps) else 0.0
+        for point, n, fall in zip(points, steps, drop):
+            error = abs(fall - step * n)
+            errors.append((error, point[:4]))
+            if error > worst[0]:
+                worst = (error, point[:3])
     return {"firing_errors": firing_errors, "residue_error_mv": 1e3 * worst[0],
-            "worst": worst[1], "records": records}
+            "worst": worst[1], "records": records, "firings": len(points),
+            "errors": sorted(errors, reverse=True), "step_mv": 1e3 * step}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="firing order and residue error of a run")
     parser.add_argument("waveforms")
     parser.add_argument("--top", default="xcore", help="instance path of lasar_core")
+    parser.add_argument("--skip", type=int, default=0,
+                        help="clock cycles at the start that are not conversions (warm-up)")
     args = parser.parse_args(argv)
     prefix = args.top
     try:
         table = read_table(args.waveforms)
         result = analyse(table, dac_bits=prefix + ".b{slice}_{bit}",
-                         tops=prefix + ".top{side}{slice}", clocks=prefix + ".ck{slice}")
+                         tops=prefix + ".top{side}{slice}", clocks=prefix + ".ck{slice}",
+                         skip=args.skip)
     except WaveformError as error:
         print(f"firings: {error}", file=sys.stderr)
         return 2
@@ -148,9 +186,10 @@ def main(argv=None):
         mode = f"test slice {test_slice}" if test_slice else "look-ahead"
         mark = "" if order == expected else f"  expected {expected}"
         print(f"conversion {index} code {code} {mode} firings {order}{mark}")
-    if result["worst"]:
-        index, k, t_fire = result["worst"]
-        print(f"worst residue: conversion {index}, slice {k}, firing at {t_fire * 1e9:.3f} ns")
+    print(f"{result['firings']} firings, fitted residue step {result['step_mv']:.3f} mV per code")
+    for error, (index, k, t_fire, steps) in result["errors"][:5]:
+        print(f"residue error {1e3 * error:.3f} mV: conversion {index}, slice {k}, "
+              f"{steps:+d} codes from 100000, firing at {t_fire * 1e9:.3f} ns")
     print(f"firing_errors = {result['firing_errors']}")
     if result["firing_errors"]:
         print("residue error not given: a conversion did not fire as the switching table says")

@@ -12,11 +12,18 @@ def pulse(time, start, width=0.2e-9):
     return np.where((time >= start) & (time < start + width), VDD, 0.0)
 
 
+def set_code(table, k, time, code, after):
+    for bit in range(6):
+        level = VDD * ((code >> bit) & 1)
+        start = VDD * ((32 >> bit) & 1)
+        table[f"xcore.b{k}_{bit}"] = np.where(time > after, level, start)
+
+
 def one_conversion(error_mv=0.0, order=ORDER):
     """A 25 ns conversion whose comparators fire in the given order.
 
-    Every DAC moves 0.5 ns before its firing, and slice 1's residue is left
-    error_mv short of its final value when it fires the first time.
+    The residues start from a 0.1 V sample and follow 25 mV per code. Slices 2 and 3 move far
+    and settle fully; slice 1 moves one code and is left error_mv short when it fires.
     """
     time = np.arange(0, 25.0e-9, 2e-12)
     table = {"time": time, "vdd_src": np.full_like(time, VDD)}
@@ -25,22 +32,24 @@ def one_conversion(error_mv=0.0, order=ORDER):
     for node, bit in zip(firings.CODE_NODES, [(CODE >> s) & 1 for s in range(5, -1, -1)]):
         table[node] = np.full_like(time, VDD * bit)
     fire = [8e-9 + 1.5e-9 * n for n in range(6)]
+    move = 7e-9
+    codes = {1: 33, 2: 1, 3: 63, 4: 32}
     for k in firings.SLICES:
         clock = np.zeros_like(time)
         for t, slice_number in zip(fire, order):
             if slice_number == k:
                 clock += pulse(time, t)
         table[f"xcore.ck{k}"] = clock
-        for bit in range(6):
-            table[f"xcore.b{k}_{bit}"] = np.zeros_like(time)
-        table[f"xcore.topp{k}"] = np.full_like(time, 0.9)
-        table[f"xcore.topn{k}"] = np.full_like(time, 0.9)
-    move = fire[0] - 0.5e-9
-    table["xcore.b1_4"] = np.where(time > move, VDD, 0.0)
-    tau = 0.5e-9 / np.log(100e-3 / (error_mv * 1e-3)) if error_mv else 1e-12
-    step = 0.1 * (1 - np.exp(-np.clip(time - move, 0, None) / tau))
-    table["xcore.topp1"] = 0.9 + step / 2
-    table["xcore.topn1"] = 0.9 - step / 2
+        set_code(table, k, time, codes[k], move)
+        final = 0.1 - 0.025 * (codes[k] - 32)
+        if k == 1 and error_mv:
+            tau = (fire[0] - move) / np.log(0.025 / (error_mv * 1e-3))
+        else:
+            tau = 1e-12
+        settle = np.exp(-np.clip(time - move, 0, None) / tau)
+        residue = np.where(time > move, final + (0.1 - final) * settle, 0.1)
+        table[f"xcore.topp{k}"] = 0.9 + residue / 2
+        table[f"xcore.topn{k}"] = 0.9 - residue / 2
     return table
 
 
@@ -65,7 +74,7 @@ def test_swapped_selector_outputs_are_caught():
 
 def test_residue_error_at_firing():
     result = firings.analyse(one_conversion(error_mv=5.0))
-    assert result["residue_error_mv"] == pytest.approx(5.0, rel=0.05)
+    assert result["residue_error_mv"] == pytest.approx(5.0, rel=0.02)
     assert result["worst"][1] == 1
 
 

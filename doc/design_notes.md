@@ -1,0 +1,69 @@
+# Design notes
+
+Each design failure met while building the converter, with its cause and fix. Figures are
+from schematic simulation.
+
+## Sampler
+
+- **Boot capacitor wired with its gate on the low plate.** The NMOS capacitor's port order
+  was slipped, so the boost collapsed to about 1 V and the top plates never reached 1.3 V.
+  The gate now sits on the high plate.
+- **PMOS charger gated by the boosted node.** Its gate fell while the high plate still sat at
+  Vin + VDD, which put 2.1 to 2.3 V on its oxide at the start of hold. The chargers are now
+  NMOS devices on a pumped gate about 1.4 V above VDD.
+- **Charge pump with no start path.** From the operating point it took two cycles to start.
+  Diode-connected start devices were added.
+- **Low plate below ground at track start.** At ff the gate's first charge was drawn through a
+  weak reset, the low plate dipped to -0.07 V and the reset and kick devices saw 2.03 to
+  2.06 V. The reset was widened to 10 um and held on the delayed clock, the delayed-clock
+  inverter was made faster, the pass device smaller, and the kick device moved to the raw
+  clock.
+- **Gate precharge from VDD through a CLK-gated NFET.** CLK falls before the gate does, so that
+  device saw 3.0 V. The precharge was removed.
+- **Track resistance of 210 ohm with 5 um switches.** The switches were widened to 6 um.
+
+## Logic
+
+- **Decision captured wrongly with 300 ps from OUTP to RDY.** A four-input mux on the
+  decision path took about 350 ps. Two inverting two-input muxes replace it.
+- **Trial bits two gate levels behind the known flag.** Preset muxes sat between K and the
+  DAC bit. Hold gates (K or not TEST) now feed one and-or gate per bit.
+- **Slow falling MSB trial bit (310 ps).** An or2 drove it. A nand2b with K1 on its fast input
+  replaces it.
+- **dlygate4sd3_1 stops ngspice at ss.** Its hvt PMOS bin (l = 0.5 um) fails the model's
+  parameter check at -40 C, which is fatal. clkdlybuf4s50_1 is used for the START delay
+  and for DONE.
+- **test_ctrl could capture d6 late.** DONE (K6) and d6 changed on the same clock edge. DONE
+  now passes a delay cell.
+
+## Comparator
+
+- **Hysteresis of 1.8 mV.** The latch devices driven by the StrongArm nodes sat at the top of
+  their stacks, so their load changed with the held decision. They were moved to the bottom
+  and output inverters were added, which left 0.48 mV.
+- **Latch settling of about 300 ps.** 0.42 um pull-ups charged the OUTP and OUTN loads
+  directly. Output inverters now isolate the latch, whose pull-ups are 0.84 um.
+- **Decision of 965 ps in the first cut.** A long-L delay chain and NOR3 stacks sat in the RDY
+  path. It is now NAND3 and NAND2 with one L = 0.25 um stage.
+- **RDY margin of 101.5 ps at ff.** The first delay stage was lengthened to L = 0.25 um, which
+  gives 118 ps.
+
+## Clock selector
+
+- **START pulse lost at the shortest selector delay.** Its width came from the adjustable
+  delay chain. It now uses fixed L = 0.5 um inverters.
+- **Missed refire in test mode at ff.** The set pulse was about 60 ps wide and reached only
+  0.25 V. The three pulse-width stages are fixed at L = 0.35 um, so the pulse swings fully.
+
+## Whole converter
+
+- **Conversions that never ended.** In the first run of the whole core the register clock, an
+  or4 of the four RDY levels, stayed high from one decision into the next. RDY falls only
+  after its slice has precharged, about 0.75 ns after it rose, and the next slice's RDY came
+  0.45 ns later, while the or4 took 0.45 ns to fall. The pointer missed a step, so DONE never
+  rose and the slices kept firing. Each RDY now makes its own clock pulse from its rising
+  edge (an early and a late delayed copy into an and2b), and the pulses are ORed.
+- **Garbage first sample.** The operating point leaves the boot capacitors empty and the top
+  plates near ground, so the first conversion of a run sampled a wrong input. Every
+  conversion bench now starts with three short clock cycles that pump the boosters up; they
+  are not recorded.
