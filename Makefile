@@ -29,7 +29,7 @@ check-generated: decks synth
 	git diff --exit-code -- $(DECKS:%=benches/%.sp) benches/logicsim.sp cells/test_ctrl.spice
 
 signoff:
-	signoff run $(CONFIG)
+	signoff run -j 4 $(CONFIG)
 
 pending:
 	@echo "signoff/pending (open items):"

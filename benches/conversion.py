@@ -107,7 +107,7 @@ def test_sources(conversions):
 
 def control(conversions, saves, wrdata=None, code_error=True, power=True, extra=()):
     times, stop = starts(conversions)
-    lines = [".control", "save " + " ".join(saves), f"tran 0.1n {ns(stop)}",
+    lines = [".control", "save " + " ".join(saves), f"tran 0.5n {ns(stop)}",
              "let half = v(vdd_src)[0]/2", "let worst = 0", ""]
     recorded = [(start, c) for start, c in zip(times, conversions) if c.recorded]
     for index, (start, conversion) in enumerate(recorded):
@@ -244,16 +244,53 @@ if __name__ == "__main__":
 
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+RUN_MEMORY_GB = 2.5
+SIGNOFF_JOBS = 4
+SLOT_DIR = Path("/tmp/lasar-ngspice-slots")
 
 
-def run_decks(decks, folder, workers=None):
-    """Runs each deck in a folder of its own, all at once, one thread each."""
+def slot_count():
+    """ngspice runs that the command benches may hold at once.
+
+    One run with the SKY130 models takes close to 2 GB, so the count follows the memory and
+    leaves room for the runs that signoff starts itself (make signoff gives it four).
+    """
     import os
+
+    memory_gb = os.sysconf("SC_PAGE_SIZE") * os.sysconf("SC_PHYS_PAGES") / 2**30
+    return max(1, min(os.cpu_count() or 1, int(memory_gb / RUN_MEMORY_GB) - SIGNOFF_JOBS))
+
+
+class Slot:
+    """A lock on one of slot_count() files, shared by every command bench on the machine."""
+
+    def __enter__(self):
+        import fcntl
+        import time
+
+        SLOT_DIR.mkdir(parents=True, exist_ok=True)
+        while True:
+            for index in range(slot_count()):
+                handle = open(SLOT_DIR / f"slot{index}", "w")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                self.handle = handle
+                return self
+            time.sleep(1)
+
+    def __exit__(self, *exc):
+        self.handle.close()
+
+
+def run_decks(decks, folder):
+    """Runs each deck in a folder of its own, one thread each, as slots come free."""
     import subprocess
     from concurrent.futures import ThreadPoolExecutor
 
     folder = Path(folder)
-    workers = workers or min(len(decks), os.cpu_count() or 1)
 
     def run(item):
         name, text = item
@@ -261,8 +298,9 @@ def run_decks(decks, folder, workers=None):
         place.mkdir(parents=True, exist_ok=True)
         (place / ".spiceinit").write_text(SPICEINIT)
         (place / "run.sp").write_text(text)
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, capture_output=True,
-                                text=True, timeout=3600)
+        with Slot():
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, capture_output=True,
+                                    text=True, timeout=3 * 3600)
         log = result.stdout + result.stderr
         (place / "run.log").write_text(log)
         failures = [line for line in log.splitlines()
@@ -272,5 +310,5 @@ def run_decks(decks, folder, workers=None):
                                f"{failures[:3]}")
         return name, log
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
         return dict(pool.map(run, decks.items()))

@@ -18,8 +18,8 @@ from conversion import (CORE_PINS, Conversion, clock_source, ns, run_decks, star
 from lasar.slices import worst_slice  # noqa: E402
 
 SPAN = 0.03
-STEPS = 12
-WINDOW = Conversion(0.0, period=19e-9, high=12.5e-9)
+STEPS = 9
+WINDOW = Conversion(0.0, period=11.5e-9, high=6.25e-9)
 
 
 def slice_deck(slice_number, header, netlist, root):

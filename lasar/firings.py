@@ -106,11 +106,12 @@ def analyse(table, dac_bits="xcore.b{slice}_{bit}", tops="xcore.top{side}{slice}
     """Firing order of every conversion, and the worst residue error at a firing.
 
     A residue is read where its CK starts to rise (10% of the supply), before the
-    comparator's own kickback. Its final value is taken from charge conservation: the top-plate voltage
-    held when sampling ends, less one step per code away from 100000. The step is fitted
-    over every firing of the run, so the top-plate parasitic need not be known. A residue
-    that has not settled, a reference droop or a kickback that has not recovered when the
-    slice fires shows as the distance from that line.
+    comparator's own kickback. Its final value is taken from charge conservation: the
+    top-plate voltage held when sampling ends (before the first bottom-plate move and the
+    first firing), less one step per code away from 100000. The step is fitted over every
+    firing of the run, so the top-plate parasitic need not be known. A residue that has not
+    settled, a reference droop, a drift of the held charge or a kickback that has not
+    recovered when the slice fires shows as the distance from that line.
     """
     time = vector(table, "time")
     half = float(np.max(vector(table, "vdd_src"))) / 2
@@ -142,7 +143,8 @@ def analyse(table, dac_bits="xcore.b{slice}_{bit}", tops="xcore.top{side}{slice}
         if order != expected:
             firing_errors += 1
         first_move = moves[(moves > start) & (moves < end)]
-        held = (first_move[0] if first_move.size else end) - GUARD
+        first_fire = [fire_starts[k][t] for t, k in firings[:1]]
+        held = min([first_move[0] if first_move.size else end] + first_fire) - GUARD
         for t_fire, k in firings:
             # the residue is read where CK starts to rise, ahead of the kickback
             at = fire_starts[k][t_fire]
