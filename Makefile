@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/lasar.toml
 DECKS := convert convert80 settle testconv speedup shortramp
 
-.PHONY: sim test unit logic decks synth check-generated signoff pending clean
+.PHONY: sim test unit logic decks synth check-generated signoff pending plots clean
 
 sim:
 	signoff sim $(CONFIG) shortramp --corner tt | sed -n '/^shortramp/p'
@@ -37,3 +37,7 @@ pending:
 
 clean:
 	rm -rf build
+
+plots:
+	$(PYTHON) scripts/plot_conversion.py build/signoff/lasar/spec/settle/tt/waves.txt doc/conversion.png \
+		--title "settle bench, tt, schematic: conversion of code 31 (-12.5 mV)"

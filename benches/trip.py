@@ -1,6 +1,7 @@
 """Midscale trip point of each slice in test mode against the same comparator's offset.
 
-One ngspice session per slice bisects the DC input, each step ending after d1. The
+One ngspice session per slice bisects the DC input, each step ending after d1 and reading
+it from the D5 output, since the slice goes on to later bits within the step. The
 comparator's own offset is the differential input on its DAC's top plates at the instant
 it fires in the final step, so it is the same instance with the same mismatch draw.
 """
@@ -66,7 +67,7 @@ while step < {STEPS}
   end
 {checks}
   meas tran fire when v({core}.ck{slice_number})=$&half rise=1 td={begin}
-  meas tran decision find v({core}.outp{slice_number}) at={ns(stop - 0.1e-9)}
+  meas tran decision find v(d5) at={ns(stop - 0.1e-9)}
   meas tran top_p find v({core}.topp{slice_number}) at=$&fire
   meas tran top_n find v({core}.topn{slice_number}) at=$&fire
   let offset = top_p - top_n

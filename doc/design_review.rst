@@ -50,8 +50,9 @@ cover, and the item stays in ``signoff/pending`` until then.
        falls, and move charge into the shared input.
      - margin on the ramp rows
      - START is a delayed copy of the falling CLK, placed after the boosted-gate fall.
-     - ``settle`` bench waveforms. The printed margin from gate fall to the first
-       bottom-plate move is not yet built (settle bench, next step).
+     - ``settle`` bench, whose residue reading starts from the top plates held before the
+       first bottom-plate move. The printed margin from gate fall to the first bottom-plate
+       move is not yet built (listed in ``signoff/pending``).
    * - 6
      - 2,000 transistors at 38 to 54 s per conversion make CI take an hour.
      - CI time
@@ -80,7 +81,8 @@ cover, and the item stays in ``signoff/pending`` until then.
      - A test-mode bit takes about 3 ns at ss, so six bits overrun a 40 MS/s window.
      - breaks the tester at ss
      - Test mode runs at 20 MS/s, and a frame without DONE is sent as invalid.
-     - ``testconv`` bench at 20 MS/s at every corner.
+     - ``testconv`` bench at 20 MS/s at every corner. The trip run at ss as a make target is
+       not yet built (listed in ``signoff/pending``).
    * - 11
      - The loop margin was stated twice with different factors.
      - margin

@@ -67,3 +67,28 @@ from schematic simulation.
   plates near ground, so the first conversion of a run sampled a wrong input. Every
   conversion bench now starts with three short clock cycles that pump the boosters up; they
   are not recorded.
+- **Residue error that grows with conversion time.** With the selector delay raised from
+  L = 0.15 um to 0.25 um (about 300 ps more per bit) the worst residue error at tt rose from
+  5.9 mV to 9.7 mV instead of falling, and a test-mode conversion at tt ended one LSB off.
+  The worst firings are all on slice 3 at a full-scale input, late in the conversion. The
+  sampler bench had already shown that with a top plate near a rail the comparator's
+  precharge-state input capacitance creeps by about 7 mV over 10 ns, so the held charge is
+  taken to drift. The selector delay was set back to L = 0.15 um. The cause is not yet
+  proven by a bench of its own, and `dac_settling` stays open.
+- **Residue not settled at ss.** In the settle bench at ss, slice 2 fires for d3 with its
+  residue 69 mV away from its final value after the d1 = 0 MSB step. RDY to the DAC bit takes
+  1.4 ns at ss and the MSB step 0.6 ns more, against a digital loop of 1.8 ns, so the 0.7
+  rule of the loops is broken. The codes still come out right at code centres. A longer
+  selector delay settles it but lengthens every conversion and raised the drift error above,
+  so `dac_settling` stays open.
+
+## Benches
+
+- **Runs killed for memory.** One ngspice run with the SKY130 models takes close to 2 GB.
+  The first whole sign-off run started 24 ramp segments at once and the kernel killed some
+  of them, and other runs passed their 30-minute limit. The command benches now take their
+  runs from a pool of slots sized by the machine's memory, signoff runs four at a time, and
+  the long benches have a 150-minute limit.
+- **Trip bisection read the wrong bit.** Each step read OUTP at the end of the step, but the
+  slice goes on to later bits within the step, so every step read a later decision and the
+  search ran to the end of its range. The step now reads d1 from the D5 output.
