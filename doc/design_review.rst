@@ -106,7 +106,7 @@ cover, and the item stays in ``signoff/pending`` until then.
        refires before its DAC settles, still passes ``trip_point``.
      - breaks the tester
      - Full test-mode conversions are simulated on every slice.
-     - Project rows ``test_code_error``, ``test_firing_errors`` and ``test_residue``
+     - Project rows ``test_code_error``, ``test_firing_order`` and ``test_residue``
        (``testconv`` bench, codes 21 and 42 on every slice, every corner).
    * - R3
      - TDO has no frame marker, so a frame read one TCK early halves the code, and a dead

@@ -38,7 +38,7 @@ that this README describes. A row that is open is listed in `signoff/pending` wi
 | ramp_nonmonotonic (ramp) | 0 steps | 0 | 0 | 0 | met on the schematic (the row asks for the extracted core) |
 | dac_settling (settle) | at most 6.25 mV | 9.5 mV | 68.8 mV | 10.5 mV | open |
 | comparator_offset_sigma (offset, 30 seeds) | at most 4 mV | 2.57 mV | | | met on the schematic |
-| trip_point (trip, 2 seeds) | at most 6.25 mV | 0.23 mV (worst slice, seed 2) | | | met |
+| trip_point (trip, 2 seeds) | at most 6.25 mV | 0.80 mV (worst slice, from `signoff sim trip --corner tt` after the trip bench was mended; the CI run before it read the wrong bit) | | | met |
 | bootstrap_startup (startup) | at most 3 cycles | 1 | 2 | 1 | met |
 | model_sndr, model_dnl, model_inl, model_agreement | | | | | open, no model yet |
 | logic_bench, logic_reset, flow_* | | | | | open, not built yet |
@@ -86,7 +86,8 @@ pytest, and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS`
 | `make sim` | converts an eight-step ramp on lasar_core at typical and prints the codes |
 | `make test` | everything CI runs: regenerates the decks and the test_ctrl netlist and checks them against the committed ones, the Python tests, the test_ctrl testbench in Icarus, and `signoff run signoff/lasar.toml` |
 
-`.ci/run` installs what it needs and runs `make test`.
+`make plots` redraws the datasheet's conversion plot from the last sign-off run and needs
+matplotlib, which CI does not install. `.ci/run` installs what it needs and runs `make test`.
 
 ## Ports
 

@@ -128,6 +128,7 @@ From the sign-off run of CI (`signoff run -j 4 signoff/lasar.toml`), schematic.
 | 128-step ramp: falling steps | 0 | 0 | 0 | 0 | ramp |
 | worst residue error at a firing | 6.25 mV | 9.5 mV | 68.8 mV | 10.5 mV | settle |
 | comparator offset sigma, 30 seeds | 4 mV | 2.57 mV | | | offset |
+| trip point against the same comparator's offset, worst of 4 slices and 2 seeds | 6.25 mV | 0.80 mV | | | trip (signoff sim, tt) |
 | booster cycles after power-up | 3 | 1 | 2 | 1 | startup |
 | worst sampler device voltage | 1.98 V | 1.873 V | 1.809 V | 1.950 V | stress |
 | RDY after the decision | 100 ps | 146 ps | 192 ps | 118 ps | rdymargin |
