@@ -25,9 +25,13 @@ production tester can find each slice's trip point.
 
 ## Results
 
-All figures are from schematic simulation in ngspice (no layout exists yet), made by the
-sign-off run of CI (`signoff run -j 4 signoff/lasar.toml` under `make test`) on the commit
-that this README describes. A row that is open is listed in `signoff/pending` with its reason.
+All figures are from schematic simulation in ngspice (no layout exists yet). They were made
+by one whole `.ci/run` on a clean clone of commit 066f4dd (`signoff run -j 4
+signoff/lasar.toml` under `make test`). That run ended SIGNOFF FAIL on three rows. The trip
+bench read a later bit than d1 and gave no figure, so it was mended and its figure below
+comes from `signoff sim signoff/lasar.toml trip --corner tt`. logic_table and test_residue
+missed at ss and were added to `signoff/pending`. No circuit changed after that run. A row
+that is open is listed in `signoff/pending` with its reason.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
@@ -38,7 +42,7 @@ that this README describes. A row that is open is listed in `signoff/pending` wi
 | ramp_nonmonotonic (ramp) | 0 steps | 0 | 0 | 0 | met on the schematic (the row asks for the extracted core) |
 | dac_settling (settle) | at most 6.25 mV | 9.5 mV | 68.8 mV | 10.5 mV | open |
 | comparator_offset_sigma (offset, 30 seeds) | at most 4 mV | 2.57 mV | | | met on the schematic |
-| trip_point (trip, 2 seeds) | at most 6.25 mV | 0.80 mV (worst slice, from `signoff sim trip --corner tt` after the trip bench was mended; the CI run before it read the wrong bit) | | | met |
+| trip_point (trip, 2 seeds) | at most 6.25 mV | 0.80 mV (worst slice) | | | met |
 | bootstrap_startup (startup) | at most 3 cycles | 1 | 2 | 1 | met |
 | model_sndr, model_dnl, model_inl, model_agreement | | | | | open, no model yet |
 | logic_bench, logic_reset, flow_* | | | | | open, not built yet |
@@ -66,12 +70,12 @@ The project's own rows cover faults found in review of the plan.
 | one conversion of lasar_core at tt (`convert`, 16 conversions and the warm-up in 395 s, eight runs sharing eight cores) | about 24 s of CPU | 15 s |
 | whole CI on 8 cores (`.ci/run` on a clean clone, empty HOME) | 80 min (sign-off run 74 min, fault 6 min) | 45 min |
 
-Both budgets are missed. lasar_core holds 1,874 MOSFETs against a budget of 1,500, of which
-sar_logic's 70 kit cells hold 1,062 and the two selectors 336. test_ctrl adds 986 in lasar
-(57 cells against a budget of 40). One ngspice run with the SKY130 models takes close to 2 GB, so the command
-benches take their ngspice runs from a pool of slots sized by the machine's memory, and
-`make signoff` gives signoff four runs of its own. With more runs at once the machine ran out
-of memory and runs were killed.
+Both budgets are missed. lasar_core holds 1,874 MOSFETs against a budget of 1,500, of
+which sar_logic's 70 kit cells hold 1,062 and the two selectors 336. test_ctrl adds 986 in
+lasar (57 cells against a budget of 40). One ngspice run with the SKY130 models takes close
+to 2 GB, so the command benches take their ngspice runs from a pool of slots sized by the
+machine's memory, and `make signoff` gives signoff four runs of its own. With more runs at
+once the machine ran out of memory and runs were killed.
 
 ## Use
 
