@@ -31,7 +31,7 @@ parasitic once the layout exists.
 |---|---|---|
 | VDD, VSS | supply | 1.8 V supply and ground |
 | VINP, VINN | input | differential analog input |
-| VREFP, VREFN | input | DAC references, decoupled inside by ``refcap`` |
+| VREFP, VREFN | input | DAC references, decoupled inside by `refcap` |
 | CLK | input | sample clock, high = track |
 | D[5:0] | output | code, D5 = MSB; valid while DONE is high |
 | DONE | output | rises when d6 is registered, falls when CLK rises |
@@ -45,10 +45,10 @@ parasitic once the layout exists.
 
 CLK high tracks the input with every DAC at code 100000. When CLK falls the four boosted
 gates fall together, which gives all four DACs one sampling instant. START follows from a
-delay chain in ``sar_logic`` that ends after the boosted gates are off, so no bottom plate
+delay chain in `sar_logic` that ends after the boosted gates are off, so no bottom plate
 moves while a switch still conducts. START fires comparator 1 and sets DAC3 and DAC4 to the
 two hypotheses for bit 2. Each decision then fires, through the selector of its pair, the
-slice whose DAC already holds the residue for the next bit, and ``sar_logic`` sets up the
+slice whose DAC already holds the residue for the next bit, and `sar_logic` sets up the
 slices of the deciding pair for the bit after. DONE rises with the sixth decision.
 
 | step | fires | DAC switching done in the background |
@@ -72,7 +72,7 @@ older bits below them. DONE does not rise for it.
 ## Test mode
 
 With TEST = 1 every bit is decided by the slice that TSEL selects, as a plain serial SAR. The
-selector refires that slice a settle delay after its RDY has fallen. ``test_ctrl`` reads the
+selector refires that slice a settle delay after its RDY has fallen. `test_ctrl` reads the
 code at DONE through a request and acknowledge handshake and shifts it out on TDO, one frame
 per request:
 
