@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .dump import code_from_bits
+
 SLICES = (1, 2, 3, 4)
 CODE_NODES = ("d5", "d4", "d3", "d2", "d1", "d0")
 GUARD = 20e-12
@@ -94,11 +96,9 @@ def test_slice_at(table, at, half):
     return int(select) + 1
 
 
-def dac_code(table, time, bits, k, at, half):
-    code = 0
-    for bit in range(5, -1, -1):
-        code = 2 * code + int(sample(time, vector(table, bits.format(slice=k, bit=bit)), at) > half)
-    return code
+def read_code(table, time, names, at, half):
+    """The code on a set of bit nodes at one instant, MSB first."""
+    return code_from_bits(int(sample(time, vector(table, name), at) > half) for name in names)
 
 
 def analyse(table, dac_bits="xcore.b{slice}_{bit}", tops="xcore.top{side}{slice}",
@@ -133,9 +133,7 @@ def analyse(table, dac_bits="xcore.b{slice}_{bit}", tops="xcore.top{side}{slice}
     records, firing_errors, points = [], 0, []
     for index, (start, end) in enumerate(windows(table, half)[skip:]):
         strobe = end - 0.3e-9
-        code = 0
-        for node in CODE_NODES:
-            code = 2 * code + int(sample(time, vector(table, node), strobe) > half)
+        code = read_code(table, time, CODE_NODES, strobe, half)
         test_slice = test_slice_at(table, start + 1e-9, half)
         firings = sorted((t, k) for k in SLICES for t in fire_times[k] if start < t < end)
         order = [k for _, k in firings]
@@ -148,7 +146,8 @@ def analyse(table, dac_bits="xcore.b{slice}_{bit}", tops="xcore.top{side}{slice}
         for t_fire, k in firings:
             # the residue is read where CK starts to rise, ahead of the kickback
             at = fire_starts[k][t_fire]
-            steps = dac_code(table, time, dac_bits, k, at, half) - 32
+            bits = [dac_bits.format(slice=k, bit=bit) for bit in range(5, -1, -1)]
+            steps = read_code(table, time, bits, at, half) - 32
             points.append((index, k, t_fire, steps, sample(time, residue[k], held),
                            sample(time, residue[k], at)))
         records.append((index, code, test_slice, order, expected))
