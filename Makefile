@@ -1,8 +1,11 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := comparator clksel
 CONFIG := signoff/lasar.toml
 DECKS := convert convert80 settle testconv speedup shortramp
 
-.PHONY: sim test unit logic decks synth check-generated signoff pending plots clean
+.PHONY: sim test unit logic decks synth check-generated layout signoff pending plots clean
 
 sim:
 	signoff sim $(CONFIG) shortramp --corner tt | sed -n '/^shortramp/p'
@@ -27,6 +30,12 @@ synth:
 
 check-generated: decks synth
 	git diff --exit-code -- $(DECKS:%=benches/%.sp) benches/logicsim.sp cells/test_ctrl.spice
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl
 
 signoff:
 	signoff run -j 4 $(CONFIG)
