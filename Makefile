@@ -2,10 +2,12 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := comparator clksel
+CROSSED_BENCHES := stress startup dacstep rdymargin selector logicsim convert
+CROSSED_CORNERS := ff_lowv,ss_rclow,ff_rchigh
 CONFIG := signoff/lasar.toml
 DECKS := convert convert80 settle testconv speedup shortramp
 
-.PHONY: sim test unit logic decks synth check-generated layout signoff pending plots clean
+.PHONY: sim test unit logic decks synth check-generated layout signoff crossed pending plots clean
 
 sim:
 	signoff sim $(CONFIG) shortramp --corner tt | sed -n '/^shortramp/p'
@@ -39,6 +41,11 @@ build/layout/%.gds: layout/%.tcl
 
 signoff:
 	signoff run -j 4 $(CONFIG)
+
+crossed:
+	mkdir -p build
+	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 8 \
+		--out build/crossed | tee build/crossed.log
 
 pending:
 	@echo "signoff/pending (open items):"

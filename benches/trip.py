@@ -14,8 +14,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from conversion import (CORE_PINS, Conversion, clock_source, ns, run_decks, starts,  # noqa: E402
-                        test_sources, warm_up)
+from conversion import (CORE_PINS, Conversion, clock_source, ns, run_decks,  # noqa: E402
+                        slice_sources, starts, warm_up)
 from lasar.slices import worst_slice  # noqa: E402
 
 SPAN = 0.03
@@ -24,7 +24,7 @@ WINDOW = Conversion(0.0, period=11.5e-9, high=6.25e-9)
 
 
 def slice_deck(slice_number, header, netlist, root):
-    core = "xadc.xcore"
+    core = "xcore"
     conversion = Conversion(0.0, period=WINDOW.period, high=WINDOW.high,
                             test_slice=slice_number)
     cycles = warm_up(conversion) + [conversion]
@@ -38,15 +38,14 @@ def slice_deck(slice_number, header, netlist, root):
 .include {header}
 .include {netlist}
 .include {root}/cells/lasar_core.spice
-.include {root}/cells/lasar.spice
 .include {root}/benches/supplies.inc
 .param vtrip=0
 
 {clock_source(cycles)}
 vinp vinp 0 {{0.9+vtrip/2}}
 vinn vinn 0 {{0.9-vtrip/2}}
-{test_sources(cycles)}
-xadc {CORE_PINS} test tsel1 tsel0 tck rst_n tdo lasar
+{slice_sources(cycles)}
+xcore {CORE_PINS} test ts1 ts2 ts3 ts4 lasar_core
 cdone done 0 10f
 
 .control

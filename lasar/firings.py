@@ -86,11 +86,20 @@ def sample(time, values, at):
 
 
 def test_slice_at(table, at, half):
+    """The slice under test at one instant, 0 in normal mode.
+
+    lasar_core benches carry TS1..TS4, whole-lasar benches TSEL1 and TSEL0.
+    """
     if "test" not in table and "v(test)" not in table:
         return 0
     time = vector(table, "time")
     if sample(time, vector(table, "test"), at) < half:
         return 0
+    if "ts1" in table or "v(ts1)" in table:
+        chosen = [k for k in SLICES if sample(time, vector(table, f"ts{k}"), at) > half]
+        if len(chosen) != 1:
+            raise WaveformError(f"test mode with slices {chosen} selected at {at:.3e} s")
+        return chosen[0]
     select = 2 * (sample(time, vector(table, "tsel1"), at) > half)
     select += sample(time, vector(table, "tsel0"), at) > half
     return int(select) + 1

@@ -111,3 +111,16 @@ def test_no_residue_figure_without_firings(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "firing_errors = 1" in out
     assert "residue_error_mv" not in out
+
+
+def test_slice_under_test_from_slice_selects():
+    table = one_conversion(order=[2] * 6)
+    time = table["time"]
+    table["test"] = np.full_like(time, VDD)
+    for k in firings.SLICES:
+        table[f"ts{k}"] = np.full_like(time, VDD if k == 2 else 0.0)
+    assert firings.test_slice_at(table, 7e-9, VDD / 2) == 2
+    assert firings.analyse(table)["firing_errors"] == 0
+    table["ts4"] = np.full_like(time, VDD)
+    with pytest.raises(firings.WaveformError, match="slices"):
+        firings.test_slice_at(table, 7e-9, VDD / 2)
