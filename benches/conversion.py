@@ -224,7 +224,9 @@ def plain_decks():
         "convert80": deck("lasar convert at 80 MS/s",
                           [Conversion(centre(c), c, **fast) for c in SPREAD], power=False),
         "settle": deck("lasar residue settling, back-to-back conversions",
-                       [Conversion(centre(c), c) for c in SETTLE], saves=firing_saves("xcore"),
+                       [Conversion(centre(c), c) for c in SETTLE],
+                       saves=firing_saves("xcore") + ["v(xcore.xsampler.gatep)",
+                                                      "v(xcore.xsampler.gaten)"],
                        wrdata="waves.txt", code_error=False, power=False),
         "testconv": deck("lasar test-mode conversions on every slice",
                          [Conversion(centre(c), c, test_slice=s, **slow)

@@ -110,8 +110,22 @@ def read_code(table, time, names, at, half):
     return code_from_bits(int(sample(time, vector(table, name), at) > half) for name in names)
 
 
+def gate_falls(table, gates, start, end, level):
+    """When the last of the sampler's boosted gates has fallen below a level in a window."""
+    time = vector(table, "time")
+    last = start
+    for name in gates:
+        falls = crossings(time, vector(table, name), level, rising=False)
+        falls = falls[(falls > start) & (falls < end)]
+        if not falls.size:
+            raise WaveformError(f"{name} does not fall after the clock at {start:.3e} s")
+        last = max(last, falls[0])
+    return last
+
+
 def analyse(table, dac_bits="xcore.b{slice}_{bit}", tops="xcore.top{side}{slice}",
-            clocks="xcore.ck{slice}", skip=0):
+            clocks="xcore.ck{slice}", gates=("xcore.xsampler.gatep", "xcore.xsampler.gaten"),
+            skip=0):
     """Firing order of every conversion, and the worst residue error at a firing.
 
     A residue is read where its CK starts to rise (10% of the supply), before the
@@ -139,7 +153,8 @@ def analyse(table, dac_bits="xcore.b{slice}_{bit}", tops="xcore.top{side}{slice}
     residue = {k: vector(table, tops.format(side="p", slice=k))
                - vector(table, tops.format(side="n", slice=k)) for k in SLICES}
 
-    records, firing_errors, points = [], 0, []
+    with_gates = all(name in table or f"v({name})" in table for name in gates)
+    records, firing_errors, points, margins = [], 0, [], []
     for index, (start, end) in enumerate(windows(table, half)[skip:]):
         strobe = end - 0.3e-9
         code = read_code(table, time, CODE_NODES, strobe, half)
@@ -152,6 +167,9 @@ def analyse(table, dac_bits="xcore.b{slice}_{bit}", tops="xcore.top{side}{slice}
         first_move = moves[(moves > start) & (moves < end)]
         first_fire = [fire_starts[k][t] for t, k in firings[:1]]
         held = min([first_move[0] if first_move.size else end] + first_fire) - GUARD
+        if with_gates and first_move.size:
+            # the switches are taken as off once both gates are below 10% of the supply
+            margins.append(first_move[0] - gate_falls(table, gates, start, end, 0.2 * half))
         for t_fire, k in firings:
             # the residue is read where CK starts to rise, ahead of the kickback
             at = fire_starts[k][t_fire]
@@ -172,6 +190,7 @@ def analyse(table, dac_bits="xcore.b{slice}_{bit}", tops="xcore.top{side}{slice}
             if error > worst[0]:
                 worst = (error, point[:3])
     return {"firing_errors": firing_errors, "residue_error_mv": 1e3 * worst[0],
+            "start_margin_ps": 1e12 * min(margins) if margins else None,
             "worst": worst[1], "records": records, "firings": len(points),
             "errors": sorted(errors, reverse=True), "step_mv": 1e3 * step}
 
@@ -188,6 +207,7 @@ def main(argv=None):
         table = read_table(args.waveforms)
         result = analyse(table, dac_bits=prefix + ".b{slice}_{bit}",
                          tops=prefix + ".top{side}{slice}", clocks=prefix + ".ck{slice}",
+                         gates=(prefix + ".xsampler.gatep", prefix + ".xsampler.gaten"),
                          skip=args.skip)
     except WaveformError as error:
         print(f"firings: {error}", file=sys.stderr)
@@ -201,6 +221,8 @@ def main(argv=None):
         print(f"residue error {1e3 * error:.3f} mV: conversion {index}, slice {k}, "
               f"{steps:+d} codes from 100000, firing at {t_fire * 1e9:.3f} ns")
     print(f"firing_errors = {result['firing_errors']}")
+    if result["start_margin_ps"] is not None:
+        print(f"start_margin_ps = {result['start_margin_ps']:.1f}")
     if result["firing_errors"]:
         print("residue error not given: a conversion did not fire as the switching table says")
         return 0

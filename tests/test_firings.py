@@ -124,3 +124,21 @@ def test_slice_under_test_from_slice_selects():
     table["ts4"] = np.full_like(time, VDD)
     with pytest.raises(firings.WaveformError, match="slices"):
         firings.test_slice_at(table, 7e-9, VDD / 2)
+
+
+def test_start_margin_from_the_later_gate():
+    table = one_conversion()
+    time = table["time"]
+    for name, fall in (("xcore.xsampler.gatep", 6.6e-9), ("xcore.xsampler.gaten", 6.4e-9)):
+        table[name] = np.where(time < fall, 2.5, 0.0)
+    assert firings.analyse(table)["start_margin_ps"] == pytest.approx(400, abs=5)
+    table["xcore.xsampler.gatep"], table["xcore.xsampler.gaten"] = (
+        table["xcore.xsampler.gaten"], table["xcore.xsampler.gatep"])
+    assert firings.analyse(table)["start_margin_ps"] == pytest.approx(400, abs=5)
+    table["xcore.xsampler.gaten"] = np.full_like(time, 2.5)
+    with pytest.raises(firings.WaveformError, match="gaten"):
+        firings.analyse(table)
+
+
+def test_no_start_margin_without_gates():
+    assert firings.analyse(one_conversion())["start_margin_ps"] is None
