@@ -7,7 +7,7 @@ CROSSED_CORNERS := ff_lowv,ss_rclow,ff_rchigh
 CONFIG := signoff/lasar.toml
 DECKS := convert convert80 settle testconv speedup shortramp
 
-.PHONY: sim test unit logic decks synth check-generated layout signoff crossed pending plots clean
+.PHONY: sim test unit logic decks synth check-generated layout signoff crossed trip-ss pending plots clean
 
 sim:
 	signoff sim $(CONFIG) shortramp --corner tt | sed -n '/^shortramp/p'
@@ -46,6 +46,10 @@ crossed:
 	mkdir -p build
 	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 8 \
 		--out build/crossed | tee build/crossed.log
+
+trip-ss:
+	mkdir -p build
+	signoff sim $(CONFIG) trip --corner ss -j 8 --out build/trip_ss | tee build/trip_ss.log
 
 pending:
 	@echo "signoff/pending (open items):"
