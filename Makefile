@@ -1,10 +1,11 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := comparator clksel
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 CROSSED_BENCHES := stress startup dacstep rdymargin selector logicsim convert
 CROSSED_CORNERS := ff_lowv,ss_rclow,ff_rchigh
 CONFIG := signoff/lasar.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DECKS := convert convert80 settle testconv speedup shortramp
 
 .PHONY: sim test unit logic decks synth check-generated layout signoff crossed trip-ss pending plots clean
@@ -39,8 +40,8 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl
 
-signoff:
-	signoff run -j 4 $(CONFIG)
+signoff: layout
+	for config in $(CONFIGS); do signoff run -j 8 $$config || exit 1; done
 
 crossed:
 	mkdir -p build

@@ -261,16 +261,16 @@ if __name__ == "__main__":
 
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
-RUN_MEMORY_GB = 2.5
-SIGNOFF_JOBS = 4
+RUN_MEMORY_GB = 1.35
+SIGNOFF_JOBS = 8
 SLOT_DIR = Path("/tmp/lasar-ngspice-slots")
 
 
 def slot_count():
     """ngspice runs that the command benches may hold at once.
 
-    One run with the SKY130 models takes close to 2 GB, so the count follows the memory and
-    leaves room for the runs that signoff starts itself (make signoff gives it four).
+    One run of the core with the SKY130 models takes about 1.35 GB, so the count follows the
+    memory and leaves room for the runs that signoff starts itself (make signoff gives it eight).
     """
     import os
 
@@ -303,8 +303,15 @@ class Slot:
 
 
 def run_decks(decks, folder):
-    """Runs each deck in a folder of its own, one thread each, as slots come free."""
+    """Runs each deck in a folder of its own, one thread each, as slots come free.
+
+    Each run's CPU seconds are printed as it ends.
+    """
     import subprocess
+    import sys
+
+    sys.path.insert(0, str(BENCH_DIR.parent))
+    from lasar.cputime import cpu_seconds
     from concurrent.futures import ThreadPoolExecutor
 
     folder = Path(folder)
@@ -325,6 +332,7 @@ def run_decks(decks, folder):
         if result.returncode != 0 or failures:
             raise RuntimeError(f"ngspice failed in {place} (exit {result.returncode}): "
                                f"{failures[:3]}")
+        print(f"{name}: {cpu_seconds(log):.1f} s of CPU", flush=True)
         return name, log
 
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
