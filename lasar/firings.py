@@ -17,6 +17,7 @@ from .dump import code_from_bits
 SLICES = (1, 2, 3, 4)
 CODE_NODES = ("d5", "d4", "d3", "d2", "d1", "d0")
 GUARD = 20e-12
+LOOP_BAND = 6.25e-3
 
 
 class WaveformError(Exception):
@@ -123,9 +124,61 @@ def gate_falls(table, gates, start, end, level):
     return last
 
 
+def settled_at(time, values, final, start, stop, band):
+    """The first instant after which values stay within band of final up to stop."""
+    inside = (time > start) & (time < stop)
+    away = np.flatnonzero(inside & (np.abs(values - final) > band))
+    if not away.size:
+        return start
+    return time[min(away[-1] + 1, time.size - 1)]
+
+
+def loops(table, conversions, residue, final, names, band, half):
+    """The analog and digital loops of every conversion.
+
+    The analog loop runs from a decision (its RDY rising, or START) to the moment the
+    residue of a DAC that the decision moved stays within band of its final value. In
+    look-ahead mode the digital loop runs from a decision to the deciding pair's next firing;
+    in test mode it is the settle path from a decision to the same slice's next firing.
+    """
+    time = vector(table, "time")
+    rises = {k: crossings(time, vector(table, names["rdy"].format(slice=k)), half, True)
+             for k in SLICES}
+    start_rises = crossings(time, vector(table, names["start"]), half, True)
+    analog, digital, settle = [], [], []
+    for window, test_slice, firings, moves in conversions:
+        begin, end = window
+        decided = []
+        for t_fire, k, _ in firings:
+            later = rises[k][(rises[k] > t_fire) & (rises[k] < end)]
+            decided.append(later[0] if later.size else np.nan)
+        causes = np.sort(np.concatenate([
+            [t for t in decided if t == t],
+            start_rises[(start_rises > begin) & (start_rises < end)]]))
+        previous = {}
+        for j, (t_fire, k, at) in enumerate(firings):
+            moved = moves[k][(moves[k] > previous.get(k, begin)) & (moves[k] < at)]
+            previous[k] = t_fire
+            if moved.size:
+                cause = causes[causes < moved[-1]]
+                if cause.size:
+                    t_in = settled_at(time, residue[k], final[(window, j)], moved[-1], at, band)
+                    analog.append(t_in - cause[-1])
+            if test_slice:
+                if j >= 1 and decided[j - 1] == decided[j - 1]:
+                    settle.append(t_fire - decided[j - 1])
+            elif j >= 2 and decided[j - 2] == decided[j - 2]:
+                digital.append(t_fire - decided[j - 2])
+            elif j == 1:
+                start = start_rises[(start_rises > begin) & (start_rises < t_fire)]
+                if start.size:
+                    digital.append(t_fire - start[-1])
+    return analog, digital, settle
+
+
 def analyse(table, dac_bits="xcore.b{slice}_{bit}", tops="xcore.top{side}{slice}",
             clocks="xcore.ck{slice}", gates=("xcore.xsampler.gatep", "xcore.xsampler.gaten"),
-            skip=0):
+            rdys="xcore.rdy{slice}", start_node="xcore.start", skip=0):
     """Firing order of every conversion, and the worst residue error at a firing.
 
     A residue is read where its CK starts to rise (10% of the supply), before the
@@ -144,17 +197,19 @@ def analyse(table, dac_bits="xcore.b{slice}_{bit}", tops="xcore.top{side}{slice}
         fire_times[k] = crossings(time, clock, half, True)
         starts = crossings(time, clock, 0.2 * half, True)
         fire_starts[k] = {t: starts[starts <= t][-1] for t in fire_times[k]}
-    moves = []
+    slice_moves = {}
     for k in SLICES:
+        found = []
         for bit in range(6):
             values = vector(table, dac_bits.format(slice=k, bit=bit))
-            moves += [crossings(time, values, half, rising) for rising in (True, False)]
-    moves = np.sort(np.concatenate(moves))
+            found += [crossings(time, values, half, rising) for rising in (True, False)]
+        slice_moves[k] = np.sort(np.concatenate(found))
+    moves = np.sort(np.concatenate(list(slice_moves.values())))
     residue = {k: vector(table, tops.format(side="p", slice=k))
                - vector(table, tops.format(side="n", slice=k)) for k in SLICES}
 
     with_gates = all(name in table or f"v({name})" in table for name in gates)
-    records, firing_errors, points, margins = [], 0, [], []
+    records, firing_errors, points, margins, conversions = [], 0, [], [], []
     for index, (start, end) in enumerate(windows(table, half)[skip:]):
         strobe = end - 0.3e-9
         code = read_code(table, time, CODE_NODES, strobe, half)
@@ -170,14 +225,16 @@ def analyse(table, dac_bits="xcore.b{slice}_{bit}", tops="xcore.top{side}{slice}
         if with_gates and first_move.size:
             # the switches are taken as off once both gates are below 10% of the supply
             margins.append(first_move[0] - gate_falls(table, gates, start, end, 0.2 * half))
-        for t_fire, k in firings:
+        for j, (t_fire, k) in enumerate(firings):
             # the residue is read where CK starts to rise, ahead of the kickback
             at = fire_starts[k][t_fire]
             bits = [dac_bits.format(slice=k, bit=bit) for bit in range(5, -1, -1)]
             steps = read_code(table, time, bits, at, half) - 32
             points.append((index, k, t_fire, steps, sample(time, residue[k], held),
-                           sample(time, residue[k], at)))
+                           sample(time, residue[k], at), ((start, end), j)))
         records.append((index, code, test_slice, order, expected))
+        conversions.append(((start, end), test_slice,
+                            [(t, k, fire_starts[k][t]) for t, k in firings], slice_moves))
 
     worst, errors, step = (0.0, None), [], 0.0
     if points:
@@ -189,8 +246,19 @@ def analyse(table, dac_bits="xcore.b{slice}_{bit}", tops="xcore.top{side}{slice}
             errors.append((error, point[:4]))
             if error > worst[0]:
                 worst = (error, point[:3])
+
+    analog, digital, settle = [], [], []
+    names = {"rdy": rdys, "start": start_node}
+    if all(name in table or f"v({name})" in table
+           for name in [rdys.format(slice=k) for k in SLICES] + [start_node]):
+        final = {point[6]: point[4] - step * point[3] for point in points}
+        analog, digital, settle = loops(table, conversions, residue, final, names,
+                                        LOOP_BAND, half)
     return {"firing_errors": firing_errors, "residue_error_mv": 1e3 * worst[0],
             "start_margin_ps": 1e12 * min(margins) if margins else None,
+            "analog_loop_ps": 1e12 * max(analog) if analog else None,
+            "digital_loop_ps": 1e12 * min(digital) if digital else None,
+            "settle_path_ps": 1e12 * min(settle) if settle else None,
             "worst": worst[1], "records": records, "firings": len(points),
             "errors": sorted(errors, reverse=True), "step_mv": 1e3 * step}
 
@@ -208,6 +276,7 @@ def main(argv=None):
         result = analyse(table, dac_bits=prefix + ".b{slice}_{bit}",
                          tops=prefix + ".top{side}{slice}", clocks=prefix + ".ck{slice}",
                          gates=(prefix + ".xsampler.gatep", prefix + ".xsampler.gaten"),
+                         rdys=prefix + ".rdy{slice}", start_node=prefix + ".start",
                          skip=args.skip)
     except WaveformError as error:
         print(f"firings: {error}", file=sys.stderr)
@@ -221,12 +290,19 @@ def main(argv=None):
         print(f"residue error {1e3 * error:.3f} mV: conversion {index}, slice {k}, "
               f"{steps:+d} codes from 100000, firing at {t_fire * 1e9:.3f} ns")
     print(f"firing_errors = {result['firing_errors']}")
-    if result["start_margin_ps"] is not None:
-        print(f"start_margin_ps = {result['start_margin_ps']:.1f}")
     if result["firing_errors"]:
         print("residue error not given: a conversion did not fire as the switching table says")
         return 0
     print(f"residue_error_mv = {result['residue_error_mv']:.4f}")
+    for name in ("start_margin_ps", "analog_loop_ps", "digital_loop_ps", "settle_path_ps"):
+        if result[name] is not None:
+            print(f"{name} = {result[name]:.1f}")
+    analog, digital, settle = (result[name] for name in
+                               ("analog_loop_ps", "digital_loop_ps", "settle_path_ps"))
+    if analog and digital:
+        print(f"loop_ratio = {analog / digital:.3f}")
+    if analog and settle:
+        print(f"settle_ratio = {settle / analog:.3f}")
     return 0
 
 

@@ -19,7 +19,7 @@ def set_code(table, k, time, code, after):
         table[f"xcore.b{k}_{bit}"] = np.where(time > after, level, start)
 
 
-def one_conversion(error_mv=0.0, order=ORDER):
+def one_conversion(error_mv=0.0, order=ORDER, ready=None):
     """A 25 ns conversion whose comparators fire in the given order.
 
     The residues start from a 0.1 V sample and follow 25 mV per code. Slices 2 and 3 move far
@@ -33,6 +33,8 @@ def one_conversion(error_mv=0.0, order=ORDER):
         table[node] = np.full_like(time, VDD * bit)
     fire = [8e-9 + 1.5e-9 * n for n in range(6)]
     move = 7e-9
+    ready = ready or [0.4e-9] * 6
+    table["xcore.start"] = np.where((time > 6.9e-9) & (time < 24e-9), VDD, 0.0)
     codes = {1: 33, 2: 1, 3: 63, 4: 32}
     for k in firings.SLICES:
         clock = np.zeros_like(time)
@@ -40,6 +42,10 @@ def one_conversion(error_mv=0.0, order=ORDER):
             if slice_number == k:
                 clock += pulse(time, t)
         table[f"xcore.ck{k}"] = clock
+        table[f"xcore.rdy{k}"] = np.zeros_like(time)
+        for t, delay, slice_number in zip(fire, ready, order):
+            if slice_number == k:
+                table[f"xcore.rdy{k}"] += pulse(time, t + delay, 0.6e-9)
         set_code(table, k, time, codes[k], move)
         final = 0.1 - 0.025 * (codes[k] - 32)
         if k == 1 and error_mv:
@@ -142,3 +148,32 @@ def test_start_margin_from_the_later_gate():
 
 def test_no_start_margin_without_gates():
     assert firings.analyse(one_conversion())["start_margin_ps"] is None
+
+
+def test_loops_take_the_longest_analog_and_shortest_digital():
+    # slice 1 is 25 mV from its final value at the move and 5 mV at its firing, so it
+    # enters the 6.25 mV band 0.861 ns after the move, 0.961 ns after START
+    result = firings.analyse(one_conversion(error_mv=5.0))
+    assert result["analog_loop_ps"] == pytest.approx(961, abs=5)
+    assert result["digital_loop_ps"] == pytest.approx(2600, abs=5)
+    late_last = firings.analyse(one_conversion(ready=[0.4e-9] * 3 + [0.7e-9, 0.4e-9, 0.4e-9]))
+    late_first = firings.analyse(one_conversion(ready=[0.7e-9] + [0.4e-9] * 5))
+    assert late_last["digital_loop_ps"] == pytest.approx(2300, abs=5)
+    assert late_first["digital_loop_ps"] == pytest.approx(2300, abs=5)
+    assert late_first["settle_path_ps"] is None
+
+
+def test_settle_path_in_test_mode():
+    table = one_conversion(order=[2] * 6)
+    table["test"] = np.full_like(table["time"], VDD)
+    for k in firings.SLICES:
+        table[f"ts{k}"] = np.full_like(table["time"], VDD if k == 2 else 0.0)
+    result = firings.analyse(table)
+    assert result["settle_path_ps"] == pytest.approx(1100, abs=5)
+    assert result["digital_loop_ps"] is None
+
+
+def test_no_loops_without_ready():
+    table = one_conversion()
+    del table["xcore.rdy3"]
+    assert firings.analyse(table)["analog_loop_ps"] is None
