@@ -117,7 +117,7 @@ def slice_sources(conversions):
     return "\n".join(lines) + "\n"
 
 
-def control(conversions, saves, wrdata=None, code_error=True, power=True, extra=()):
+def control(conversions, saves, wrdata=None, code_error=True, power=True, extra=(), root="$ROOT"):
     times, stop = starts(conversions)
     lines = [".control", "save " + " ".join(saves), f"tran 0.5n {ns(stop)}",
              "let half = v(vdd_src)[0]/2", "let worst = 0", ""]
@@ -164,12 +164,12 @@ def control(conversions, saves, wrdata=None, code_error=True, power=True, extra=
     if wrdata:
         lines += ["", "set wr_singlescale", "set wr_vecnames",
                   f"wrdata {wrdata} " + " ".join(saves)]
-    lines += ["rusage totalcputime", ".endc"]
+    lines += [f"shell sh {root}/benches/cputime.sh", ".endc"]
     return "\n".join(lines) + "\n"
 
 
 def deck(title, conversions, top="lasar_core", saves=(), wrdata=None, code_error=True,
-         power=True, header=None, netlist=None, root=".", extra=()):
+         power=True, header=None, netlist=None, root="$ROOT", extra=()):
     conversions = warm_up(conversions[0]) + list(conversions)
     parts = [title]
     if header:
@@ -193,7 +193,7 @@ def deck(title, conversions, top="lasar_core", saves=(), wrdata=None, code_error
         f"c{node} {node} 0 10f" for node in CODE_NODES + ["done"]) + "\n")
     base = ["v(vdd_src)", "v(vrefp_src)", "v(vrefn_src)", "i(vsupply)", "i(vrefp_src)",
             "i(vrefn_src)", "v(clk)", "v(done)"] + [f"v({node})" for node in CODE_NODES]
-    parts.append(control(conversions, base + list(saves), wrdata, code_error, power, extra))
+    parts.append(control(conversions, base + list(saves), wrdata, code_error, power, extra, root))
     parts.append(".end")
     return "\n".join(parts) + "\n"
 

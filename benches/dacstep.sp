@@ -86,6 +86,7 @@ let ronp = (mean(dropp * inject) / mean(inject) - mean(dropp * quiet) / mean(qui
 let ronn = (mean(dropn * inject) / mean(inject) - mean(dropn * quiet) / mean(quiet)) / 50u
 let ron_ohm = (ronp + ronn + abs(ronp - ronn)) / 2
 echo "ron_ohm = $&ron_ohm"
+shell sh $ROOT/benches/cputime.sh
 .endc
 
 .end

@@ -60,6 +60,7 @@ let dac_dnl_lsb = vecmax(abs(steps))
 echo "unit_mean_ff = $&mean_ff"
 echo "unit_sigma_pct = $&unit_sigma_pct"
 echo "dac_dnl_lsb = $&dac_dnl_lsb"
+shell sh $ROOT/benches/cputime.sh
 .endc
 
 .end

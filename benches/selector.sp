@@ -72,6 +72,7 @@ xgspb stop test vss vss vdd vdd stopb sky130_fd_sc_hd__and2_1
 .control
 tran 20p 125n
 wrdata selector.txt v(clk) v(start) v(stop) v(stopb) v(startb) v(test) v(ts1) v(ts2) v(ts3) v(ts4) v(ck1) v(ck2) v(ck3) v(ck4) v(rdy1) v(rdy2) v(rdy3) v(rdy4) v(d1) v(d2) v(d3) v(d4)
+shell sh $ROOT/benches/cputime.sh
 .endc
 
 .end

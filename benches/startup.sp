@@ -63,6 +63,7 @@ while k ge first
   let k = k - 1
 end
 echo "boost_cycles = $&boost_cycles"
+shell sh $ROOT/benches/cputime.sh
 .endc
 
 .end

@@ -91,6 +91,7 @@ let worst = larger(worst, vecmax(abs(v(xsampler.gaten) - v(topn3)) * window))
 let worst = larger(worst, vecmax(abs(v(xsampler.gaten) - v(topn4)) * window))
 let device_v_max = worst
 echo "device_v_max = $&device_v_max"
+shell sh $ROOT/benches/cputime.sh
 .endc
 
 .end

@@ -83,6 +83,7 @@ let offset_mv = 1e3*offset
 echo "trip_mv = $&trip"
 echo "comparator_offset_mv = $&offset_mv"
 echo "step_errors = $&errors"
+shell sh {root}/benches/cputime.sh
 .endc
 .end
 """

@@ -1,15 +1,15 @@
-"""CPU seconds of an ngspice run, from the `rusage totalcputime` line of its log."""
+"""CPU seconds of an ngspice run, from the line that benches/cputime.sh adds to its log."""
 
 import argparse
 import re
 import sys
 from pathlib import Path
 
-LINE = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)\s*$", re.MULTILINE)
+LINE = re.compile(r"^cpu_s = ([0-9.eE+-]+)\s*$", re.MULTILINE)
 
 
 def cpu_seconds(log):
-    """The last CPU total in a log; ngspice labels it elapsed but counts the process's CPU."""
+    """The last CPU total in a log."""
     found = LINE.findall(log)
     if not found:
         raise ValueError("no CPU total in the log")
@@ -27,7 +27,6 @@ def main(argv=None):
     except (OSError, ValueError) as error:
         print(f"cputime: {path}: {error}", file=sys.stderr)
         return 2
-    print(f"cpu_s = {seconds:.1f}")
     print(f"cpu_per_conversion_s = {seconds / args.conversions:.2f}")
     return 0
 

@@ -3,8 +3,9 @@ import pytest
 from lasar import cputime
 
 LOG = """conversions 16
-Total elapsed time (seconds) = 12.5
-Total elapsed time (seconds) = 320.000
+cpu_s = 12.5
+Total elapsed time (seconds) = 400.000
+cpu_s = 320.0
 Note: Simulation executed from .control section
 """
 
@@ -25,5 +26,5 @@ def test_missing_total_or_log_fails(tmp_path):
         cputime.cpu_seconds("conversions 16\n")
     assert cputime.main([str(tmp_path / "absent.log"), "--conversions", "16"]) == 2
     garbled = tmp_path / "garbled.log"
-    garbled.write_text("Total elapsed time (seconds) = soon\n")
+    garbled.write_text("cpu_s = soon\n")
     assert cputime.main([str(garbled), "--conversions", "16"]) == 2
