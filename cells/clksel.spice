@@ -195,8 +195,5 @@ xqny_n1 qy_n qy qny_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.24
 xqny_n2 qny_1 rsty_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xcky_p CKy qy_n VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ comparator tail and precharge gates
 xcky_n CKy qy_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* estimated wire loads
-cwck_x CKx VSS 4f
-cwck_y CKy VSS 4f
 
 .ends clksel
