@@ -25,8 +25,8 @@ set gates [dict create \
     ly     {{VDD dy_n ly ty_n VDD} {ly dy_n ly_1 ty_n VSS} 0.84 0.84 0.15} \
     gox    {{VDD CLK gox_1 STOP gox_2 RDYx gox} {VSS CLK gox STOP VSS RDYx gox} 1.26 0.42 0.15} \
     goy    {{VDD CLK goy_1 STOP goy_2 RDYy goy} {VSS CLK goy STOP VSS RDYy goy} 1.26 0.42 0.15} \
-    setx   {{setx_n cx4 VDD cx7 setx_n gox VDD} {setx_n cx4 setx_1 cx7 setx_2 gox VSS} 0.84 0.84 0.15} \
-    sety   {{sety_n cy4 VDD cy7 sety_n goy VDD} {sety_n cy4 sety_1 cy7 sety_2 goy VSS} 0.84 0.84 0.15} \
+    setx   {{VDD gox setx_n cx7 VDD cx4 setx_n} {VSS gox setx_2 cx7 setx_1 cx4 setx_n} 0.84 0.84 0.15} \
+    sety   {{VDD goy sety_n cy7 VDD cy4 sety_n} {VSS goy sety_2 cy7 sety_1 cy4 sety_n} 0.84 0.84 0.15} \
     rstx   {{VDD RDYx rstx_1 CLK rstx_n} {VSS RDYx rstx_n CLK VSS} 1.26 0.42 0.15} \
     rsty   {{VDD RDYy rsty_1 CLK rsty_n} {VSS RDYy rsty_n CLK VSS} 1.26 0.42 0.15} \
     qx     {{VDD setx_n qx qx_n VDD} {qx setx_n qx_1 qx_n VSS} 0.84 0.84 0.15} \
@@ -391,16 +391,18 @@ foreach net [array names channels] {
     }
 }
 
-# rows and channels, top down
-load clksel_cells -silent
-set y 0
+# rows and channels, bottom up from the last VSS rail
 set order {}
 foreach {row - -} $rows {
-    lassign [tracks $span($row)] track($row) count
-    set y [expr {$y - $count * $pitch - 0.68 - $vdd_rail}]
+    lassign [tracks $span($row)] track($row) count($row)
+    set order [linsert $order 0 $row]
+}
+load clksel_cells -silent
+set y 0
+foreach row $order {
     set yrow($row) $y
     place clksel_row$row 0 $y
-    lappend order $row
+    set y [expr {$y + $vdd_rail + 0.68 + $count($row) * $pitch}]
 }
 
 proc ytrack {row t} {
@@ -441,8 +443,8 @@ dict for {net x} $risers {
 }
 
 # power straps on both edges
-set ybot $yrow(B)
-set ytop [expr {$yrow(D) + $vdd_rail}]
+set ybot 0
+set ytop [expr {$yrow([lindex $order end]) + $vdd_rail}]
 foreach side {-1 1} {
     foreach a [list $avdd $avss] yoff [list $vdd_rail 0] {
         set x [expr {$side * $a}]
@@ -466,7 +468,7 @@ foreach net {CLK RDYa RDYb OUTPa OUTPb RDYx RDYy START STOP TEST TSa TSb CKx CKy
     port make
 }
 foreach net {VDD VSS} yoff [list $vdd_rail 0] {
-    set y [expr {$yrow(B) + $yoff}]
+    set y $yoff
     box values [grid [expr {0.1 - $half}]]um [grid [expr {$y - 0.07}]]um \
         [grid [expr {0.24 - $half}]]um [grid [expr {$y + 0.07}]]um
     label $net c metal1
