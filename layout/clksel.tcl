@@ -4,6 +4,7 @@ set lset 0.35
 
 # gates: pmos chain, nmos chain, pmos w, nmos w, l
 # A chain lists diffusion nets and gate nets in turn, so neighbouring devices share a contact.
+# ckx and cky are drawn as two fingers of half the schematic width, which LVS merges.
 set gates [dict create \
     ntest  {{VDD TEST ntest} {VSS TEST ntest} 0.84 0.42 0.15} \
     opa    {{VDD OUTPa opa_n} {VSS OUTPa opa_n} 0.84 0.42 0.15} \
@@ -63,6 +64,7 @@ set rows {
 set shared {TEST START rs_n RDYx RDYy}
 set spine_pairs {{spx_n {}} {eb fb} {tx_n ty_n}}
 set edge_pairs {{cx4 cy4} {} {gox goy} {rstx_n rsty_n}}
+# The empty edge slot keeps gox off the cx4 riser, which is on the delay path.
 
 # nets kept within their row on a metal2 track under the gate contacts
 set under {qx_n qy_n cx7 cy7}
