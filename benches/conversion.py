@@ -168,10 +168,16 @@ def control(conversions, saves, wrdata=None, code_error=True, power=True, extra=
     return "\n".join(lines) + "\n"
 
 
+GEAR = ("* the residues are judged on floating top plates, where the trapezoidal rule leaves\n"
+        "* a charge error of several millivolts\n.options method=gear")
+
+
 def deck(title, conversions, top="lasar_core", saves=(), wrdata=None, code_error=True,
-         power=True, header=None, netlist=None, root="$ROOT", extra=()):
+         power=True, header=None, netlist=None, root="$ROOT", extra=(), gear=False):
     conversions = warm_up(conversions[0]) + list(conversions)
     parts = [title]
+    if gear:
+        parts.append(GEAR)
     if header:
         parts.append(f".include {header}\n.include {netlist}")
     parts.append(f".include {root}/cells/lasar_core.spice")
@@ -228,11 +234,11 @@ def plain_decks():
                        [Conversion(centre(c), c) for c in SETTLE],
                        saves=firing_saves("xcore") + ["v(xcore.xsampler.gatep)",
                                                       "v(xcore.xsampler.gaten)"],
-                       wrdata="waves.txt", code_error=False, power=False),
+                       wrdata="waves.txt", code_error=False, power=False, gear=True),
         "testconv": deck("lasar test-mode conversions on every slice",
                          [Conversion(centre(c), c, test_slice=s, **slow)
                           for s in (1, 2, 3, 4) for c in TEST_CODES],
-                         saves=test_saves, wrdata="waves.txt", power=False),
+                         saves=test_saves, wrdata="waves.txt", power=False, gear=True),
         "shortramp": deck("lasar short ramp at 40 MS/s",
                           [Conversion(-0.7875 + 0.225 * i) for i in range(8)],
                           code_error=False, power=False),
