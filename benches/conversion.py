@@ -330,8 +330,9 @@ def run_decks(decks, folder):
         (place / ".spiceinit").write_text(SPICEINIT)
         (place / "run.sp").write_text(text)
         with Slot():
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, capture_output=True,
-                                    text=True, timeout=3 * 3600)
+            # line-buffered, so the CPU line of cputime.sh does not land inside a result line
+            result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=place,
+                                    capture_output=True, text=True, timeout=3 * 3600)
         log = result.stdout + result.stderr
         (place / "run.log").write_text(log)
         failures = [line for line in log.splitlines()
