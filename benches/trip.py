@@ -14,7 +14,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from conversion import (CORE_PINS, Conversion, clock_source, ns, run_decks,  # noqa: E402
+from conversion import (CORE_PINS, GEAR, Conversion, clock_source, ns, run_decks,  # noqa: E402
                         slice_sources, starts, warm_up)
 from lasar.slices import worst_slice  # noqa: E402
 
@@ -35,6 +35,7 @@ def slice_deck(slice_number, header, netlist, root):
         f"  meas tran other{k} max v({core}.ck{k}) from={begin}\n"
         f"  if other{k} gt half\n    let errors = errors + 1\n  end" for k in others)
     return f"""lasar trip point of slice {slice_number}
+{GEAR}
 .include {header}
 .include {netlist}
 .include {root}/cells/lasar_core.spice

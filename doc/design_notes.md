@@ -92,3 +92,36 @@ from schematic simulation.
 - **Trip bisection read the wrong bit.** Each step read OUTP at the end of the step, but the
   slice goes on to later bits within the step, so every step read a later decision and the
   search ran to the end of its range. The step now reads d1 from the D5 output.
+
+## Integrator settings
+
+The first circuit's figures were taken with ngspice's default trapezoidal rule at reltol
+1e-3, which puts a charge error on the floating top plates. One convergence run at tt
+(schematic, first circuit, `signoff sim` with the options below in the configuration) set the
+integrator for every transient bench. The reference is gear at reltol 1e-4. A setting is
+taken for a bench when its codes equal the reference's and its figures lie within a tenth of
+their limits of it.
+
+| bench | trapezoidal, reltol 1e-3 | gear, reltol 2e-3 | gear, reltol 1e-3 | trapezoidal, reltol 1e-4 | gear, reltol 1e-4 (reference) |
+|---|---|---|---|---|---|
+| settle, worst residue error | 9.48 mV | 5.31 mV | 4.83 mV | 4.67 mV | 4.69 mV |
+| settle, timepoints | 2,355 | 2,630 | 3,793 | 7,748 | 11,235 |
+| testconv, worst residue error | 4.53 mV | | 2.61 mV | | 2.56 mV |
+| convert, codes and power | same codes, 0.603 mW | | same codes, 0.604 mW | | 0.601 mW |
+| ramp segments 0 and 7, codes that differ from the reference | 1 and 1 | 2 and 4 | 1 and 1 | | |
+
+The trapezoidal rule with trtol 1 gave 4.70 mV on the settle bench, but in 6,534 timepoints.
+
+- settle and testconv run with `method=gear` at the default reltol, which moves their
+  residue errors by 0.14 and 0.05 mV against the 0.625 mV tolerance. Gear at reltol 2e-3
+  came within 0.62 mV on the settle bench, too close to the tolerance to stand.
+- convert, convert80, shortramp and speedup keep the default trapezoidal rule, because their
+  codes are identical to the reference and the power lies 0.003 mW from it.
+- No setting short of the reference gives the ramp's codes exactly. In segments 0 and 7
+  every cheaper setting flips one or more codes at steps that lie within about 1 mV of a
+  code transition, in both directions, so the flips follow where the transitions happen to
+  fall rather than a charge error. The ramp runs with gear at the default reltol, like the
+  other benches that judge residues near the ends of the range, and a reference ramp at
+  reltol 1e-4 costs about 1,050 s of CPU per segment against 440 s. The ramp rows
+  (missing codes, falling steps) were 0 in every setting, and the trip bench, which reads
+  millivolts on floating top plates, runs with gear as well.
