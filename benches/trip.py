@@ -1,9 +1,9 @@
 """Midscale trip point of each slice in test mode against the same comparator's offset.
 
-One ngspice session per slice bisects the DC input, each step ending after d1 and reading
-it from the D5 output, since the slice goes on to later bits within the step. The
-comparator's own offset is the differential input on its DAC's top plates at the instant
-it fires in the final step, so it is the same instance with the same mismatch draw.
+One ngspice session per slice bisects the DC input, one trial conversion per step, reading
+d1 from the D5 output at the end of the trial. The comparator's own offset is the
+differential input on its DAC's top plates at the instant it fires in the final trial, so
+it is the same instance with the same mismatch draw.
 """
 
 import os
@@ -18,21 +18,25 @@ from conversion import (CORE_PINS, GEAR, Conversion, clock_source, ns, run_decks
                         slice_sources, starts, warm_up)
 from lasar.slices import worst_slice  # noqa: E402
 
-SPAN = 0.03
-STEPS = 9
+SPAN = 0.02
+STEPS = 8
 WINDOW = Conversion(0.0, period=11.5e-9, high=6.25e-9)
 
 
 def slice_deck(slice_number, header, netlist, root):
+    """One transient: the warm-up, then one trial conversion per bisection step.
+
+    The run pauses at the end of each trial, reads d1 from D5 and moves the DC input for the
+    next trial, as a tester stepping its source would.
+    """
     core = "xcore"
-    conversion = Conversion(0.0, period=WINDOW.period, high=WINDOW.high,
-                            test_slice=slice_number)
-    cycles = warm_up(conversion) + [conversion]
+    trial = Conversion(0.0, period=WINDOW.period, high=WINDOW.high, test_slice=slice_number)
+    cycles = warm_up(trial) + [trial] * STEPS
     times, stop = starts(cycles)
-    begin = ns(times[-1] + conversion.high)
+    first, period, high = times[len(cycles) - STEPS], WINDOW.period, WINDOW.high
     others = [k for k in (1, 2, 3, 4) if k != slice_number]
     checks = "\n".join(
-        f"  meas tran other{k} max v({core}.ck{k}) from={begin}\n"
+        f"  meas tran other{k} max v({core}.ck{k}) from=$&begin to=$&finish\n"
         f"  if other{k} gt half\n    let errors = errors + 1\n  end" for k in others)
     return f"""lasar trip point of slice {slice_number}
 {GEAR}
@@ -40,37 +44,48 @@ def slice_deck(slice_number, header, netlist, root):
 .include {netlist}
 .include {root}/cells/lasar_core.spice
 .include {root}/benches/supplies.inc
-.param vtrip=0
 
 {clock_source(cycles)}
-vinp vinp 0 {{0.9+vtrip/2}}
-vinn vinn 0 {{0.9-vtrip/2}}
+* dc input through 50 ohm, moved between trials
+vinp_src vinp_src 0 dc 0.9
+rinp vinp_src vinp 50
+vinn_src vinn_src 0 dc 0.9
+rinn vinn_src vinn 50
 {slice_sources(cycles)}
 xcore {CORE_PINS} test ts1 ts2 ts3 ts4 lasar_core
 cdone done 0 10f
 
 .control
-save v(vdd_src) v(clk) v({core}.ck1) v({core}.ck2) v({core}.ck3) v({core}.ck4) v({core}.outp{slice_number}) v({core}.topp{slice_number}) v({core}.topn{slice_number})
+save v(vdd_src) v(clk) v(d5) v({core}.ck1) v({core}.ck2) v({core}.ck3) v({core}.ck4) v({core}.topp{slice_number}) v({core}.topn{slice_number})
 let low = -{SPAN}
 let high = {SPAN}
 let errors = 0
+
+* a pause just before each trial after the first
+let step = 1
+while step < {STEPS}
+  let pause = {first:.6e} + step*{period:.6e} - 50p
+  stop when time = $&pause
+  let step = step + 1
+end
+tran 0.5n {ns(stop)}
+
 let step = 0
 while step < {STEPS}
-  let middle = (low + high)/2
-  alterparam vtrip = $&middle
-  reset
-  tran 0.05n {ns(stop)}
   let half = v(vdd_src)[0]/2
-  meas tran firing max v({core}.ck{slice_number}) from={begin}
+  let begin = {first:.6e} + step*{period:.6e} + {high:.6e}
+  let finish = begin + {period - high - 60e-12:.6e}
+  meas tran firing max v({core}.ck{slice_number}) from=$&begin to=$&finish
   if firing lt half
     let errors = errors + 1
   end
 {checks}
-  meas tran fire when v({core}.ck{slice_number})=$&half rise=1 td={begin}
-  meas tran decision find v(d5) at={ns(stop - 0.1e-9)}
+  meas tran fire when v({core}.ck{slice_number})=$&half rise=1 td=$&begin
   meas tran top_p find v({core}.topp{slice_number}) at=$&fire
   meas tran top_n find v({core}.topn{slice_number}) at=$&fire
   let offset = top_p - top_n
+  let decision = v(d5)[length(v(d5)) - 1]
+  let middle = (low + high)/2
   echo "step $&step vin $&middle decision $&decision offset $&offset"
   if decision gt half
     let high = middle
@@ -78,6 +93,14 @@ while step < {STEPS}
     let low = middle
   end
   let step = step + 1
+  if step < {STEPS}
+    let middle = (low + high)/2
+    let level = 0.9 + middle/2
+    alter vinp_src dc = $&level
+    let level = 0.9 - middle/2
+    alter vinn_src dc = $&level
+    resume
+  end
 end
 let trip = 1e3*(low + high)/2
 let offset_mv = 1e3*offset
