@@ -19,7 +19,8 @@ xselba VDD VSS CLK RDY3 RDY4 OUTP3 OUTP4 RDY1 RDY2 START STOP TEST TS1 TS2 CK1 C
 xselab VDD VSS CLK RDY1 RDY2 OUTP1 OUTP2 RDY3 RDY4 STARTB STOPB TEST TS3 TS4 CK3 CK4 clksel
 
 * registers and dac drive
-xlogic VDD VSS CLK OUTP1 OUTP2 OUTP3 OUTP4 RDY1 RDY2 RDY3 RDY4 TEST TS1 TS2 TS3 TS4
+xlogic VDD VSS CLK OUTP1 OUTP2 OUTP3 OUTP4 OUTN1 OUTN2 OUTN3 OUTN4 RDY1 RDY2 RDY3 RDY4
++ TEST TS1 TS2 TS3 TS4
 + B1_5 B1_4 B1_3 B1_2 B1_1 B1_0 B2_5 B2_4 B2_3 B2_2 B2_1 B2_0
 + B3_5 B3_4 B3_3 B3_2 B3_1 B3_0 B4_5 B4_4 B4_3 B4_2 B4_1 B4_0
 + D5 D4 D3 D2 D1 D0 DONE STOP START STARTB STOPB sar_logic
@@ -42,6 +43,10 @@ cwoutp1 OUTP1 VSS 12f
 cwoutp2 OUTP2 VSS 12f
 cwoutp3 OUTP3 VSS 12f
 cwoutp4 OUTP4 VSS 12f
+cwoutn1 OUTN1 VSS 12f
+cwoutn2 OUTN2 VSS 12f
+cwoutn3 OUTN3 VSS 12f
+cwoutn4 OUTN4 VSS 12f
 cwb1_5 B1_5 VSS 6f
 cwb1_4 B1_4 VSS 6f
 cwb1_3 B1_3 VSS 6f
