@@ -1,8 +1,10 @@
 .subckt comparator VDD VSS CK INP INN OUTP OUTN RDY
 
 * input pair and tail
-xin_p dp INP tail VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ w*l = 6 um2 for offset
-xin_n dn INN tail VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ w*l = 6 um2 for offset
+xin_p1 dp INP tail VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ w*l = 6 um2 per side for offset
+xin_p2 dp INP tail VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xin_n1 dn INN tail VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xin_n2 dn INN tail VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xtail tail CK VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sets the first discharge
 
 * cross-coupled pair
@@ -12,10 +14,13 @@ xlat_pp xp xn VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xlat_pn xn xp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * precharge
+* The tail is pulled to VDD too, so the input pair is fully off while the top plates float. With
+* a floating tail the input channels faded for tens of ns and a plate at 1.6 V moved by 59 mV at ss.
 xpre_xp xp CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, loads xp
 xpre_xn xn CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpre_dp dp CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clears the last decision
-xpre_dn dn CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clears the last decision
+xpre_dp dp CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores dp within 0.5 ns at ss
+xpre_dn dn CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre_tail tail CK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ input pair fully off in precharge
 
 * nand rs latch
 * The node-driven nfets sit at the bottom of the stacks, so their gate load on xp and xn does not
