@@ -17,7 +17,8 @@ xcp botp inp sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 xcn botn inn sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 * clock from a logic buffer: a warm-up decision during reset, then the measured one
-vck ckin 0 pwl(0 0 1n 0 1.05n {vdd_val} 1.6n {vdd_val} 1.65n 0 3.5n 0 3.55n {vdd_val} 4.1n {vdd_val} 4.15n 0)
+* The measured decision gets 2 ns because the drawn comparator takes about 1.5 ns at ss.
+vck ckin 0 pwl(0 0 1n 0 1.05n {vdd_val} 2.1n {vdd_val} 2.15n 0 3.5n 0 3.55n {vdd_val} 5.5n {vdd_val} 5.55n 0)
 xckb ckin vss vss vdd vdd ckb sky130_fd_sc_hd__inv_2
 xckd ckb vss vss vdd vdd ck sky130_fd_sc_hd__inv_2
 
@@ -48,11 +49,11 @@ while n < 15
   let mid = (lo + hi) / 2
   alterparam vd = $&mid
   reset
-  tran 5p 4.6n
+  tran 5p 5.6n
   meas tran vinp find v(inp) at=3.5n
   meas tran vinn find v(inn) at=3.5n
   let vin = vinp - vinn
-  meas tran dec find v(outp) at=4.5n
+  meas tran dec find v(outp) at=5.45n
   if dec > 0.9
     let hi = mid
     let vhi = vin

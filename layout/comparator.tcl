@@ -47,89 +47,144 @@ proc pin {name layer x y} {
 }
 
 # rows and channels, N diffusion bottoms at y = 0
-set track(A) {-0.5 -1.05 -1.6}
-set track(B) {2.75 3.3 3.85 4.4 4.95 5.5 6.05 6.6}
-set track(C) {9.9}
-set ptop 9.4
-set vssrail {-2.45 -1.95}
-set vddrail {10.45 10.95}
+# Gate via stacks sit at the CK track height, except under the CK track itself.
+set ptop 4.9
+set ck 2.4
+proc stacky {x} {
+    expr {abs($x) < 3.5 ? 2.95 : 2.4}
+}
+for {set k 0} {$k < 6} {incr k} {
+    lappend track(A) [expr {-0.55 - 0.75 * $k}]
+    lappend track(C) [expr {$ptop + 0.55 + 0.75 * $k}]
+}
+set vssrail [list [expr {[lindex $track(A) end] - 0.95}] [expr {[lindex $track(A) end] - 0.45}]]
+set vddrail [list [expr {[lindex $track(C) end] + 0.45}] [expr {[lindex $track(C) end] + 0.95}]]
 
-# main rows: name, w, l, x, left and right diffusion nets, gate net
+# main rows, mirrored about x = 0: name, w, l, x, left and right diffusion nets, gate net
 set nrow {
-    xdn_n1 1.26 0.15 -12.65 dnn dn1 OUTN
-    xdn_n2 1.26 0.15 -11.55 dn1 dn2 xnl
-    xdn_n3 1.26 0.15 -10.45 dn2 VSS xph
-    xxph_n 0.42 0.15 -9.35 xph VSS xpl
-    xxpl_n 0.84 0.15 -8.25 xpl VSS xp
-    xon_n 1 0.15 -7.15 OUTN VSS lp
-    xlp_n1 0.84 0.15 -6.05 VSS lps xp
-    xlp_n2 0.84 0.15 -4.95 lps lp ln
-    xlat_np 1.5 0.15 -2.75 dp xp xn
-    xtail_0 2 0.15 -1.65 VSS tail CK
-    xtail_1 2 0.15 -0.55 tail VSS CK
-    xtail_2 2 0.15 0.55 VSS tail CK
-    xtail_3 2 0.15 1.65 tail VSS CK
-    xlat_nn 1.5 0.15 2.75 xn dn xp
-    xln_n2 0.84 0.15 4.95 ln lns lp
-    xln_n1 0.84 0.15 6.05 lns VSS xn
-    xop_n 1 0.15 7.15 VSS OUTP ln
-    xxnl_n 0.84 0.15 8.25 VSS xnl xn
-    xxnh_n 0.42 0.15 9.35 VSS xnh xnl
-    xup_n1 1.26 0.15 10.45 upn up1 OUTP
-    xup_n2 1.26 0.15 11.55 up1 up2 xpl
-    xup_n3 1.26 0.15 12.65 up2 VSS xnh
-    xrd_n1 1 0.15 13.75 rd rds upn
-    xrd_n2 1 0.15 14.85 rds VSS dnn
-    xdl1_n 0.42 0.25 15.95 rdd VSS rd
-    xdl2_n 0.75 0.15 17.05 VSS RDY rdd
+    xdn_n1 1.26 0.15 -11.5 dnn dn1 OUTN
+    xdn_n2 1.26 0.15 -10.5 dn1 dn2 xnl
+    xdn_n3 1.26 0.15 -9.5 dn2 VSS xph
+    xxph_n 0.84 0.15 -8.5 xph VSS xpl
+    xon_n 1 0.15 -7.5 OUTN VSS lp
+    xlp_n2 0.84 0.15 -6.5 lp lps ln
+    xlp_n1 0.84 0.15 -5.5 lps VSS xp
+    xxpl_n 1.68 0.15 -4.5 VSS xpl xp
+    xtail_0 2 0.15 -2.5 VSS tail CK
+    xtail_1 2 0.15 -1.5 tail VSS CK
+    xlat_np 1.5 0.15 -0.5 dp xp xn
+    xlat_nn 1.5 0.15 0.5 xn dn xp
+    xtail_2 2 0.15 1.5 VSS tail CK
+    xtail_3 2 0.15 2.5 tail VSS CK
+    xxnl_n 1.68 0.15 4.5 xnl VSS xn
+    xln_n1 0.84 0.15 5.5 VSS lns xn
+    xln_n2 0.84 0.15 6.5 lns ln lp
+    xop_n 1 0.15 7.5 VSS OUTP ln
+    xxnh_n 0.84 0.15 8.5 VSS xnh xnl
+    xup_n3 1.26 0.15 9.5 VSS up2 xnh
+    xup_n2 1.26 0.15 10.5 up2 up1 xpl
+    xup_n1 1.26 0.15 11.5 up1 upn OUTP
+    xrd_n1 1.5 0.15 12.5 rd rds upn
+    xrd_n2 1.5 0.15 13.5 rds VSS dnn
+    xdl1_n 0.42 0.25 14.55 rdd VSS rd
+    xdl2_n 0.75 0.15 15.6 VSS RDY rdd
 }
 set prow {
-    xdn_p1 0.84 0.15 -12.65 VDD dnn OUTN
-    xdn_p2 0.84 0.15 -11.55 dnn VDD xnl
-    xdn_p3 0.84 0.15 -10.45 VDD dnn xph
-    xxph_p 0.42 0.15 -9.35 xph VDD xpl
-    xxpl_p 0.42 0.15 -8.25 xpl VDD xp
-    xon_p 2 0.15 -7.15 OUTN VDD lp
-    xlp_p1 0.84 0.15 -6.05 VDD lp xp
-    xlp_p2 0.42 0.15 -4.95 lp VDD ln
-    xpre_dp 1 0.15 -3.85 VDD dp CK
-    xlat_pp 1 0.15 -2.75 VDD xp xn
-    xpre_xp 0.5 0.15 -1.65 VDD xp CK
-    xpre_tail_0 1.5 0.15 -0.55 VDD tail CK
-    xpre_tail_1 1.5 0.15 0.55 tail VDD CK
-    xpre_xn 0.5 0.15 1.65 xn VDD CK
-    xlat_pn 1 0.15 2.75 xn VDD xp
-    xpre_dn 1 0.15 3.85 dn VDD CK
-    xln_p2 0.42 0.15 4.95 VDD ln lp
-    xln_p1 0.84 0.15 6.05 ln VDD xn
-    xop_p 2 0.15 7.15 VDD OUTP ln
-    xxnl_p 0.42 0.15 8.25 VDD xnl xn
-    xxnh_p 0.42 0.15 9.35 VDD xnh xnl
-    xup_p1 0.84 0.15 10.45 VDD upn OUTP
-    xup_p2 0.84 0.15 11.55 upn VDD xpl
-    xup_p3 0.84 0.15 12.65 VDD upn xnh
-    xrd_p1 0.84 0.15 13.75 VDD rd upn
-    xrd_p2 0.84 0.15 14.85 rd VDD dnn
-    xdl1_p 0.84 0.25 15.95 rdd VDD rd
-    xdl2_p 1.5 0.15 17.05 VDD RDY rdd
+    xdn_p1 0.84 0.15 -11.5 dnn VDD OUTN
+    xdn_p2 0.84 0.15 -10.5 VDD dnn xnl
+    xdn_p3 0.84 0.15 -9.5 dnn VDD xph
+    xxph_p 0.84 0.15 -8.5 xph VDD xpl
+    xon_p 2 0.15 -7.5 OUTN VDD lp
+    xlp_p2 0.42 0.15 -6.5 VDD lp ln
+    xlp_p1 1.26 0.15 -5.5 lp VDD xp
+    xxpl_p 0.84 0.15 -4.5 VDD xpl xp
+    xpre_tail_0 2 0.15 -3.5 VDD tail CK
+    xpre_dp 1.5 0.15 -2.5 VDD dp CK
+    xpre_xp 0.5 0.15 -1.5 VDD xp CK
+    xlat_pp 1 0.15 -0.5 VDD xp xn
+    xlat_pn 1 0.15 0.5 xn VDD xp
+    xpre_xn 0.5 0.15 1.5 xn VDD CK
+    xpre_dn 1.5 0.15 2.5 dn VDD CK
+    xpre_tail_1 2 0.15 3.5 tail VDD CK
+    xxnl_p 0.84 0.15 4.5 xnl VDD xn
+    xln_p1 1.26 0.15 5.5 VDD ln xn
+    xln_p2 0.42 0.15 6.5 ln VDD lp
+    xop_p 2 0.15 7.5 VDD OUTP ln
+    xxnh_p 0.84 0.15 8.5 VDD xnh xnl
+    xup_p3 0.84 0.15 9.5 VDD upn xnh
+    xup_p2 0.84 0.15 10.5 upn VDD xpl
+    xup_p1 0.84 0.15 11.5 VDD upn OUTP
+    xrd_p1 1.26 0.15 12.5 VDD rd upn
+    xrd_p2 1.26 0.15 13.5 rd VDD dnn
+    xdl1_p 0.84 0.25 14.55 rdd VDD rd
+    xdl2_p 1.5 0.15 15.6 VDD RDY rdd
 }
 
-# track of each net in each channel
+# track of each net in channels A and C
+# xp and xn share an A track on their own sides and cross over in C near the centre. The tail
+# is split in C into two pieces at the sides, because a tail track through that crossing coupled
+# the tail edge into one side only.
 array set use {
-    A,dp 0 A,dn 0 A,tail 0 A,lps 0 A,lns 0 A,OUTN 0 A,OUTP 0 A,xpl 0 A,xnl 0 A,xph 0 A,xnh 0
-    A,dnn 0 A,dn2 0 A,up1 0 A,rd 0 A,rdd 0 A,RDY 0
-    A,xp 1 A,xn 1 A,lp 1 A,ln 1 A,dn1 1 A,upn 1 A,rds 1 A,up2 2
-    B,dnn 0 B,rdd 0 B,OUTN 1 B,ln 1 B,xnh 1 B,rd 1 B,xnl 2 B,upn 2
-    B,xph 3 B,xp 3 B,OUTP 3 B,xpl 4 B,lp 5 B,CK 6 B,xn 7
-}
-foreach net {dnn xpl OUTN lp dp xp tail xn dn ln OUTP xnl xnh upn rd rdd RDY xph} {
-    set use(C,$net) 0
+    A,dn 0 A,dn1 0 A,dp 0 A,ln 0 A,lp 0 A,rd 0 A,RDY 0 A,up1 0 A,xnh 0 A,xph 0 A,OUTN 1 A,OUTP 1
+    A,rdd 1 A,rds 1 A,xn 1 A,xp 1 A,dn2 2 A,lns 2 A,lps 2 A,tail 2 A,up2 2 A,upn 2 A,dnn 3 A,xnl 4
+    A,xpl 5
+    C,dn 0 C,dp 0 C,rd 0 C,RDY 0 C,xnh 0 C,xph 0 C,OUTN 1 C,OUTP 1 C,rdd 1 C,xp 1 C,dnn 2 C,upn 2
+    C,xnl 2 C,xpl 2 C,xn 2 C,tail 0
 }
 
-# m3 column of every net that leaves its channel
-array set column {
-    dp -3.3 dn 3.3 tail 0 xp -2.53 xn 2.53 lp -4.73 ln 4.73 OUTN -7.37 OUTP 7.37
-    xpl -8.47 xnl 8.47 xph -9.57 xnh 9.57 dnn -12.87 upn 12.87 rd 13.97 rdd 15.68 RDY 17.27
+# m3 columns: net, x and the levels that each one joins
+# Every gate except CK is reached from its column through a via stack at the stack row (B).
+set columns {
+    dp -2.5 {Q A C}
+    dn 2.5 {Q A C}
+    tail -3.5 {Q A C}
+    tail 3.5 {Q A C}
+    xp -5.5 {A B}
+    xp -4.5 {A B}
+    xp -1.5 {A C}
+    xp 0.5 {B C}
+    xn 5.5 {A B}
+    xn 4.5 {A B}
+    xn 1.5 {A C}
+    xn -0.5 {B C}
+    lp -7.5 {A B C}
+    lp 6.5 {B C}
+    ln 7.5 {A B C}
+    ln -6.5 {B C}
+    OUTN -11.5 {A B C}
+    OUTP 11.5 {A B C}
+    xph -9.5 {A B C}
+    xnh 9.5 {A B C}
+    xpl -8.5 {A B C}
+    xpl 10.5 {A B}
+    xnl 8.5 {A B C}
+    xnl -10.5 {A B}
+    dnn -12.3 {A C}
+    dnn 13.5 {A B}
+    upn 12.5 {A B C}
+    rd 14.55 {A B C}
+    rdd 15.6 {A B C}
+    RDY 16.4 {A C}
+}
+
+# lp and ln cross the cell in C as a twisted pair on tracks 3 and 4, lp on 3 left of the centre.
+set twist 3
+# xp's C stubs and columns run on as dead ends to the height of xn's track, so both see the same metal.
+set deadend(xp) [lindex $track(C) $use(C,xn)]
+
+proc trackof {ch net x} {
+    global track use twist
+    if {$ch eq "C" && ($net eq "lp" || $net eq "ln")} {
+        return [lindex $track(C) [expr {$twist + (($net eq "lp") == ($x > 0))}]]
+    }
+    return [lindex $track($ch) $use($ch,$net)]
+}
+
+proc piece {ch y net x} {
+    if {$ch eq "C" && $net eq "tail"} {
+        return "$y,$net,[expr {$x > 0}]"
+    }
+    return "$y,$net"
 }
 
 # place the rows and collect the terminals
@@ -137,77 +192,68 @@ foreach {name w l x left right gate} $nrow {
     place $name nfet $w $l 1 $x [expr {0.5 * $w + 0.155}] {topc 1 botc 0}
     set dx [expr {$l / 2 + 0.145}]
     lappend pins(A) [list $left [expr {$x - $dx}] 0] [list $right [expr {$x + $dx}] 0]
-    set gtop($x) [expr {$w + 0.39}]
+    set gtop($x) [expr {$w + 0.275}]
     lappend pins(B) [list $gate $x]
 }
 foreach {name w l x left right gate} $prow {
     place $name pfet $w $l 1 $x [expr {$ptop - 0.5 * $w - 0.18}] {topc 0 botc 1}
     set dx [expr {$l / 2 + 0.145}]
     lappend pins(C) [list $left [expr {$x - $dx}] $ptop] [list $right [expr {$x + $dx}] $ptop]
-    set gbot($x) [expr {$ptop - $w - 0.435}]
+    set gbot($x) [expr {$ptop - $w - 0.32}]
     if {![info exists gtop($x)]} {
         lappend pins(B) [list $gate $x]
     }
 }
 
-# diffusion stubs down to channel A and up to channel C, rails for the supplies
+# diffusion stubs down to channel A and up to channel C, supplies straight to their rails
 foreach {ch rail} [list A [lindex $vssrail 1] C [lindex $vddrail 0]] {
     foreach pin $pins($ch) {
         lassign $pin net x y
         if {$net eq "VSS" || $net eq "VDD"} {
             vwire metal1 $x $y $rail
         } else {
-            set ty [lindex $track($ch) $use($ch,$net)]
-            vwire metal1 $x $y [expr {$ty + ($ch eq "A" ? -0.13 : 0.13)}]
+            set ty [trackof $ch $net $x]
+            set end [expr {$ty + ($ch eq "A" ? -0.13 : 0.13)}]
+            if {$ch eq "C" && [info exists deadend($net)]} {
+                set end [expr {$deadend($net) + 0.13}]
+            }
+            vwire metal1 $x $y $end
             via1 $x $ty
-            lappend span($ch,$net) $x
+            lappend span([piece $ch $ty $net $x]) $x
         }
     }
 }
 
-# gate lines across channel B, N pad to P pad
+# gate lines between the rows, CK on its own track
 foreach x [lsort -real -unique [concat [array names gtop] [array names gbot]]] {
-    set y1 [expr {[info exists gtop($x)] ? $gtop($x) : [lindex $track(B) $use(B,CK)]}]
+    set y1 [expr {[info exists gtop($x)] ? $gtop($x) : $ck}]
     vwire metal1 $x $y1 $gbot($x)
 }
 foreach pin $pins(B) {
     lassign $pin net x
-    via1 $x [lindex $track(B) $use(B,$net)]
-    lappend span(B,$net) $x
-}
-
-# tracks, with the m3 columns that tie the channels together
-foreach key [array names span] {
-    lassign [split $key ,] ch net
-    set ty [lindex $track($ch) $use($ch,$net)]
-    set xs $span($key)
-    if {[info exists column($net)]} {
-        lappend xs $column($net)
-        via2 $column($net) $ty
-        lappend reach($net) $ty
+    if {$net eq "CK"} {
+        via1 $x $ck
+        lappend ckspan $x
+    } else {
+        via1 $x [stacky $x]
     }
-    hwire metal2 $ty [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
-
-# supply rails and taps
-set xl -13.6
-set xr 18.0
-tap psubdiff psubdiffcont $xl {*}[lindex $vssrail 0] $xr [lindex $vssrail 1]
-tap nsubdiff nsubdiffcont $xl [lindex $vddrail 0] $xr [lindex $vddrail 1]
-area nwell [expr {$xl - 0.2}] [expr {$ptop - 2.3}] [expr {$xr + 0.2}] [expr {[lindex $vddrail 1] + 0.2}]
+hwire metal2 $ck [tcl::mathfunc::min {*}$ckspan] [tcl::mathfunc::max {*}$ckspan]
 
 # input cross-quad: A devices on INP and dp, B devices on INN and dn, two fingers each
 # Rows are offset by a shift so that drain stubs of the two rows never share a column.
 set pitch 2.3
 set shift 0.5
-set ytop -5.485
-set ybot -11.355
-set qtrack(hi) -7.6
-set qtrack(dp) -8.15
-set qtrack(dn) -8.7
-set qtrack(lo) -9.25
-set gtrack(top) {-3.4 -2.85}
-set gtrack(bot) {-13.45 -14.0}
+set base [lindex $vssrail 0]
+set ytop [expr {$base - 3.035}]
+set ybot [expr {$base - 9.455}]
+set qtrack(hi) [expr {$base - 5.2}]
+set qtrack(dp) [expr {$base - 5.9}]
+set qtrack(dn) [expr {$base - 6.6}]
+set qtrack(lo) [expr {$base - 7.3}]
+set gtrack(top) [list [expr {$base - 0.95}] [expr {$base - 0.4}]]
+set gtrack(bot) [list [expr {$base - 11.55}] [expr {$base - 12.1}]]
+set qrail [list [expr {$base - 12.95}] [expr {$base - 12.45}]]
 set quad {
     top -1.5 dummy VSS VSS
     top -0.5 xin_p1 INP dp
@@ -235,7 +281,7 @@ foreach {row slot name gate drain} $quad {
         set pad [expr {$ybot - 1.62}]
         set dir 1
         set source lo
-        set rail -14.35
+        set rail [lindex $qrail 1]
     }
     hwire metal1 $pad [expr {$x - 0.625}] [expr {$x + 0.625}] 0.115
     if {$name eq "dummy"} {
@@ -261,18 +307,12 @@ foreach {row slot name gate drain} $quad {
     incr k
 }
 
-# quad tracks: dp and dn run the same length and leave on opposite sides
+# quad tracks: dp and dn run the same length
 foreach source {hi lo} {
-    hwire metal2 $qtrack($source) [tcl::mathfunc::min 0 {*}$qspan($source)] [tcl::mathfunc::max 0 {*}$qspan($source)]
-    via2 0 $qtrack($source)
+    hwire metal2 $qtrack($source) [tcl::mathfunc::min -3.5 {*}$qspan($source)] [tcl::mathfunc::max 3.5 {*}$qspan($source)]
 }
-foreach net {dp dn} {
-    hwire metal2 $qtrack($net) -3.3 3.3
-    via2 $column($net) $qtrack($net)
-}
-lappend reach(dp) $qtrack(dn)
-lappend reach(dn) $qtrack(dn)
-lappend reach(tail) $qtrack(lo)
+hwire metal2 $qtrack(dp) -2.5 2.5
+hwire metal2 $qtrack(dn) -2.5 2.5
 
 # input columns at the quad sides
 foreach {net x} {INP -5.5 INN 5.5} {
@@ -287,24 +327,81 @@ foreach {net x} {INP -5.5 INN 5.5} {
     pin $net metal3 $x [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2}]
 }
 
-# m3 columns
-foreach net [array names reach] {
-    vwire metal3 $column($net) [tcl::mathfunc::min {*}$reach($net)] [tcl::mathfunc::max {*}$reach($net)] 0.15
+# m3 columns and the tracks they land on
+foreach {net x levels} $columns {
+    set ys {}
+    foreach level $levels {
+        switch $level {
+            Q {
+                if {$net eq "tail"} {
+                    via2 $x $qtrack(hi)
+                    via2 $x $qtrack(lo)
+                    lappend ys $qtrack(lo)
+                } else {
+                    via2 $x $qtrack($net)
+                    lappend ys $qtrack(dn)
+                }
+            }
+            B {
+                via2 $x [stacky $x]
+                lappend ys [stacky $x]
+            }
+            default {
+                set y [trackof $level $net $x]
+                via2 $x $y
+                lappend span([piece $level $y $net $x]) $x
+                lappend ys $y
+                if {$level eq "C" && [info exists deadend($net)]} {
+                    lappend ys $deadend($net)
+                }
+            }
+        }
+    }
+    vwire metal3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.15
+    set column($net) $x
 }
 
-# quad tap and its tie to the main rail
-tap psubdiff psubdiffcont -7.0 -14.85 7.0 -14.35
+# twist: lp jogs up on m3 at the centre, ln steps over it on m4
+set low [lindex $track(C) $twist]
+set high [lindex $track(C) [expr {$twist + 1}]]
+via2 0 $low
+via2 0 $high
+vwire metal3 0 $low $high 0.15
+lappend span($low,lp) 0
+lappend span($high,lp) 0
+foreach {x y} [list -0.8 $high 0.8 $low] {
+    via2 $x $y
+    area metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    box [expr {$x - 0.16}]um [expr {$y - 0.16}]um [expr {$x + 0.16}]um [expr {$y + 0.16}]um
+    sky130::via3_draw
+}
+hwire metal4 $high -0.8 0.8 0.2
+vwire metal4 0.8 $low $high 0.2
+lappend span($high,ln) -0.8
+lappend span($low,ln) 0.8
+
+foreach key [array names span] {
+    lassign [split $key ,] y
+    hwire metal2 $y [tcl::mathfunc::min {*}$span($key)] [tcl::mathfunc::max {*}$span($key)]
+}
+
+# supply rails, taps and the well
+set xl -13.0
+set xr 17.1
+tap psubdiff psubdiffcont $xl [lindex $vssrail 0] $xr [lindex $vssrail 1]
+tap nsubdiff nsubdiffcont $xl [lindex $vddrail 0] $xr [lindex $vddrail 1]
+area nwell [expr {$xl - 0.2}] [expr {$ptop - 2.2}] [expr {$xr + 0.2}] [expr {[lindex $vddrail 1] + 0.2}]
+tap psubdiff psubdiffcont -7.0 [lindex $qrail 0] 7.0 [lindex $qrail 1]
 foreach x {-6.6 6.6} {
-    vwire metal1 $x -14.35 [lindex $vssrail 0] 0.2
+    vwire metal1 $x [lindex $qrail 1] [lindex $vssrail 0] 0.2
 }
 
 # ports
 pin VDD metal1 0 [expr {([lindex $vddrail 0] + [lindex $vddrail 1]) / 2}]
 pin VSS metal1 0 [expr {([lindex $vssrail 0] + [lindex $vssrail 1]) / 2}]
-pin CK metal2 0 [lindex $track(B) $use(B,CK)]
-set mid [lindex $track(B) 0]
+pin CK metal2 0 $ck
 foreach net {OUTP OUTN RDY} {
-    pin $net metal3 $column($net) $mid
+    pin $net metal3 $column($net) 1.0
 }
 
 select top cell
