@@ -51,7 +51,7 @@ proc pin {name layer x y} {
 set ptop 4.9
 set ck 2.4
 proc stacky {x} {
-    expr {abs($x) < 3.5 ? 2.95 : 2.4}
+    expr {abs($x) < 4.5 ? 2.95 : 2.4}
 }
 for {set k 0} {$k < 6} {incr k} {
     lappend track(A) [expr {-0.55 - 0.75 * $k}]
@@ -62,62 +62,66 @@ set vddrail [list [expr {[lindex $track(C) end] + 0.45}] [expr {[lindex $track(C
 
 # main rows, mirrored about x = 0: name, w, l, x, left and right diffusion nets, gate net
 set nrow {
-    xdn_n1 1.26 0.15 -11.5 dnn dn1 OUTN
-    xdn_n2 1.26 0.15 -10.5 dn1 dn2 xnl
-    xdn_n3 1.26 0.15 -9.5 dn2 VSS xph
-    xxph_n 0.84 0.15 -8.5 xph VSS xpl
-    xon_n 1 0.15 -7.5 OUTN VSS lp
-    xlp_n2 0.84 0.15 -6.5 lp lps ln
-    xlp_n1 0.84 0.15 -5.5 lps VSS xp
-    xxpl_n 1.68 0.15 -4.5 VSS xpl xp
-    xtail_0 2 0.15 -2.5 VSS tail CK
-    xtail_1 2 0.15 -1.5 tail VSS CK
-    xlat_np 1.5 0.15 -0.5 dp xp xn
-    xlat_nn 1.5 0.15 0.5 xn dn xp
-    xtail_2 2 0.15 1.5 VSS tail CK
-    xtail_3 2 0.15 2.5 tail VSS CK
-    xxnl_n 1.68 0.15 4.5 xnl VSS xn
-    xln_n1 0.84 0.15 5.5 VSS lns xn
-    xln_n2 0.84 0.15 6.5 lns ln lp
-    xop_n 1 0.15 7.5 VSS OUTP ln
-    xxnh_n 0.84 0.15 8.5 VSS xnh xnl
-    xup_n3 1.26 0.15 9.5 VSS up2 xnh
-    xup_n2 1.26 0.15 10.5 up2 up1 xpl
-    xup_n1 1.26 0.15 11.5 up1 upn OUTP
-    xrd_n1 1.5 0.15 12.5 rd rds upn
-    xrd_n2 1.5 0.15 13.5 rds VSS dnn
-    xdl1_n 0.42 0.25 14.55 rdd VSS rd
-    xdl2_n 0.75 0.15 15.6 VSS RDY rdd
+    xdn_n1 1.26 0.15 -12.5 dnn dn1 OUTN
+    xdn_n2 1.26 0.15 -11.5 dn1 dn2 xnl
+    xdn_n3 1.26 0.15 -10.5 dn2 VSS xph
+    xxph_n 0.84 0.15 -9.5 xph VSS xpl
+    xon_n 1 0.15 -8.5 OUTN VSS lp
+    xlp_n2 0.84 0.15 -7.5 lp lps ln
+    xlp_n1 0.84 0.15 -6.5 lps VSS xp
+    xxpl_n 1.68 0.15 -5.5 VSS xpl xp
+    xtail_0 2 0.15 -3.5 VSS tail CK
+    xtail_1 2 0.15 -2.5 tail VSS CK
+    xlat_np2 2 0.15 -1.5 dp xp xn
+    xlat_np1 2 0.15 -0.5 dp xp xn
+    xlat_nn1 2 0.15 0.5 xn dn xp
+    xlat_nn2 2 0.15 1.5 xn dn xp
+    xtail_2 2 0.15 2.5 VSS tail CK
+    xtail_3 2 0.15 3.5 tail VSS CK
+    xxnl_n 1.68 0.15 5.5 xnl VSS xn
+    xln_n1 0.84 0.15 6.5 VSS lns xn
+    xln_n2 0.84 0.15 7.5 lns ln lp
+    xop_n 1 0.15 8.5 VSS OUTP ln
+    xxnh_n 0.84 0.15 9.5 VSS xnh xnl
+    xup_n3 1.26 0.15 10.5 VSS up2 xnh
+    xup_n2 1.26 0.15 11.5 up2 up1 xpl
+    xup_n1 1.26 0.15 12.5 up1 upn OUTP
+    xrd_n1 1.5 0.15 13.5 rd rds upn
+    xrd_n2 1.5 0.15 14.5 rds VSS dnn
+    xdl1_n 0.42 0.25 15.55 rdd VSS rd
+    xdl2_n 0.75 0.15 16.6 VSS RDY rdd
 }
 set prow {
-    xdn_p1 0.84 0.15 -11.5 dnn VDD OUTN
-    xdn_p2 0.84 0.15 -10.5 VDD dnn xnl
-    xdn_p3 0.84 0.15 -9.5 dnn VDD xph
-    xxph_p 0.84 0.15 -8.5 xph VDD xpl
-    xon_p 2 0.15 -7.5 OUTN VDD lp
-    xlp_p2 0.42 0.15 -6.5 VDD lp ln
-    xlp_p1 1.26 0.15 -5.5 lp VDD xp
-    xxpl_p 0.84 0.15 -4.5 VDD xpl xp
-    xpre_tail_0 2 0.15 -3.5 VDD tail CK
-    xpre_dp 1.5 0.15 -2.5 VDD dp CK
-    xpre_xp 0.5 0.15 -1.5 VDD xp CK
-    xlat_pp 1 0.15 -0.5 VDD xp xn
-    xlat_pn 1 0.15 0.5 xn VDD xp
-    xpre_xn 0.5 0.15 1.5 xn VDD CK
-    xpre_dn 1.5 0.15 2.5 dn VDD CK
-    xpre_tail_1 2 0.15 3.5 tail VDD CK
-    xxnl_p 0.84 0.15 4.5 xnl VDD xn
-    xln_p1 1.26 0.15 5.5 VDD ln xn
-    xln_p2 0.42 0.15 6.5 ln VDD lp
-    xop_p 2 0.15 7.5 VDD OUTP ln
-    xxnh_p 0.84 0.15 8.5 VDD xnh xnl
-    xup_p3 0.84 0.15 9.5 VDD upn xnh
-    xup_p2 0.84 0.15 10.5 upn VDD xpl
-    xup_p1 0.84 0.15 11.5 VDD upn OUTP
-    xrd_p1 1.26 0.15 12.5 VDD rd upn
-    xrd_p2 1.26 0.15 13.5 rd VDD dnn
-    xdl1_p 0.84 0.25 14.55 rdd VDD rd
-    xdl2_p 1.5 0.15 15.6 VDD RDY rdd
+    xdn_p1 0.84 0.15 -12.5 dnn VDD OUTN
+    xdn_p2 0.84 0.15 -11.5 VDD dnn xnl
+    xdn_p3 0.84 0.15 -10.5 dnn VDD xph
+    xxph_p 0.84 0.15 -9.5 xph VDD xpl
+    xon_p 2 0.15 -8.5 OUTN VDD lp
+    xlp_p2 0.42 0.15 -7.5 VDD lp ln
+    xlp_p1 1.26 0.15 -6.5 lp VDD xp
+    xxpl_p 0.84 0.15 -5.5 VDD xpl xp
+    xpre_tail_0 2 0.15 -4.5 VDD tail CK
+    xpre_dp 1.5 0.15 -3.5 VDD dp CK
+    xpre_xp 0.5 0.15 -2.5 VDD xp CK
+    xlat_pp2 0.5 0.15 -1.5 VDD xp xn
+    xlat_pp1 0.5 0.15 -0.5 VDD xp xn
+    xlat_pn1 0.5 0.15 0.5 xn VDD xp
+    xlat_pn2 0.5 0.15 1.5 xn VDD xp
+    xpre_xn 0.5 0.15 2.5 xn VDD CK
+    xpre_dn 1.5 0.15 3.5 dn VDD CK
+    xpre_tail_1 2 0.15 4.5 tail VDD CK
+    xxnl_p 0.84 0.15 5.5 xnl VDD xn
+    xln_p1 1.26 0.15 6.5 VDD ln xn
+    xln_p2 0.42 0.15 7.5 ln VDD lp
+    xop_p 2 0.15 8.5 VDD OUTP ln
+    xxnh_p 0.84 0.15 9.5 VDD xnh xnl
+    xup_p3 0.84 0.15 10.5 VDD upn xnh
+    xup_p2 0.84 0.15 11.5 upn VDD xpl
+    xup_p1 0.84 0.15 12.5 VDD upn OUTP
+    xrd_p1 1.26 0.15 13.5 VDD rd upn
+    xrd_p2 1.26 0.15 14.5 rd VDD dnn
+    xdl1_p 0.84 0.25 15.55 rdd VDD rd
+    xdl2_p 1.5 0.15 16.6 VDD RDY rdd
 }
 
 # track of each net in channels A and C
@@ -128,43 +132,45 @@ array set use {
     A,dn 0 A,dn1 0 A,dp 0 A,ln 0 A,lp 0 A,rd 0 A,RDY 0 A,up1 0 A,xnh 0 A,xph 0 A,OUTN 1 A,OUTP 1
     A,rdd 1 A,rds 1 A,xn 1 A,xp 1 A,dn2 2 A,lns 2 A,lps 2 A,tail 2 A,up2 2 A,upn 2 A,dnn 3 A,xnl 4
     A,xpl 5
-    C,dn 0 C,dp 0 C,rd 0 C,RDY 0 C,xnh 0 C,xph 0 C,OUTN 1 C,OUTP 1 C,rdd 1 C,xp 1 C,dnn 2 C,upn 2
-    C,xnl 2 C,xpl 2 C,xn 2 C,tail 0
+    C,dn 0 C,dp 0 C,rd 0 C,RDY 0 C,tail 0 C,xnh 0 C,xph 0 C,OUTN 1 C,OUTP 1 C,rdd 1
+    C,xp 1 C,dnn 2 C,upn 2 C,xn 2 C,xnl 2 C,xpl 2
 }
 
 # m3 columns: net, x and the levels that each one joins
 # Every gate except CK is reached from its column through a via stack at the stack row (B).
 set columns {
-    dp -2.5 {Q A C}
-    dn 2.5 {Q A C}
-    tail -3.5 {Q A C}
-    tail 3.5 {Q A C}
+    dp -3.5 {Q A C}
+    dn 3.5 {Q A C}
+    tail -4.5 {Q A C}
+    tail 4.5 {Q A C}
+    xp -6.5 {A B}
     xp -5.5 {A B}
-    xp -4.5 {A B}
-    xp -1.5 {A C}
+    xp -2.5 {A C}
     xp 0.5 {B C}
+    xp 1.5 {B C}
+    xn 6.5 {A B}
     xn 5.5 {A B}
-    xn 4.5 {A B}
-    xn 1.5 {A C}
+    xn 2.5 {A C}
     xn -0.5 {B C}
-    lp -7.5 {A B C}
-    lp 6.5 {B C}
-    ln 7.5 {A B C}
-    ln -6.5 {B C}
-    OUTN -11.5 {A B C}
-    OUTP 11.5 {A B C}
-    xph -9.5 {A B C}
-    xnh 9.5 {A B C}
-    xpl -8.5 {A B C}
-    xpl 10.5 {A B}
-    xnl 8.5 {A B C}
-    xnl -10.5 {A B}
-    dnn -12.3 {A C}
-    dnn 13.5 {A B}
-    upn 12.5 {A B C}
-    rd 14.55 {A B C}
-    rdd 15.6 {A B C}
-    RDY 16.4 {A C}
+    xn -1.5 {B C}
+    lp -8.5 {A B C}
+    lp 7.5 {B C}
+    ln 8.5 {A B C}
+    ln -7.5 {B C}
+    OUTN -12.5 {A B C}
+    OUTP 12.5 {A B C}
+    xph -10.5 {A B C}
+    xnh 10.5 {A B C}
+    xpl -9.5 {A B C}
+    xpl 11.5 {A B}
+    xnl 9.5 {A B C}
+    xnl -11.5 {A B}
+    dnn -13.3 {A C}
+    dnn 14.5 {A B}
+    upn 13.5 {A B C}
+    rd 15.55 {A B C}
+    rdd 16.6 {A B C}
+    RDY 17.4 {A C}
 }
 
 # lp and ln cross the cell in C as a twisted pair on tracks 3 and 4, lp on 3 left of the centre.
@@ -309,10 +315,10 @@ foreach {row slot name gate drain} $quad {
 
 # quad tracks: dp and dn run the same length
 foreach source {hi lo} {
-    hwire metal2 $qtrack($source) [tcl::mathfunc::min -3.5 {*}$qspan($source)] [tcl::mathfunc::max 3.5 {*}$qspan($source)]
+    hwire metal2 $qtrack($source) [tcl::mathfunc::min -4.5 {*}$qspan($source)] [tcl::mathfunc::max 4.5 {*}$qspan($source)]
 }
-hwire metal2 $qtrack(dp) -2.5 2.5
-hwire metal2 $qtrack(dn) -2.5 2.5
+hwire metal2 $qtrack(dp) -3.5 3.5
+hwire metal2 $qtrack(dn) -3.5 3.5
 
 # input columns at the quad sides
 foreach {net x} {INP -5.5 INN 5.5} {
@@ -386,8 +392,8 @@ foreach key [array names span] {
 }
 
 # supply rails, taps and the well
-set xl -13.0
-set xr 17.1
+set xl -14.0
+set xr 18.1
 tap psubdiff psubdiffcont $xl [lindex $vssrail 0] $xr [lindex $vssrail 1]
 tap nsubdiff nsubdiffcont $xl [lindex $vddrail 0] $xr [lindex $vddrail 1]
 area nwell [expr {$xl - 0.2}] [expr {$ptop - 2.2}] [expr {$xr + 0.2}] [expr {[lindex $vddrail 1] + 0.2}]
