@@ -80,7 +80,7 @@ if errors = 0
   let selector_delay_ps = worst * 1e12
   print selector_delay_ps
 end
-rusage totalcputime
+shell sh $ROOT/benches/cputime.sh
 .endc
 
 .end

@@ -98,6 +98,7 @@ echo "kickback_mv = $&kickback_mv"
 echo "input_cap_ff = $&input_cap_ff"
 echo "input_cap_eval_ff = $&input_cap_eval_ff"
 echo "comparator_decisions_ok = $&decisions_ok"
+shell sh $ROOT/benches/cputime.sh
 .endc
 
 .end

@@ -91,7 +91,7 @@ if failed = 0
 else
   echo "error: CK never fell"
 end
-rusage totalcputime
+shell sh $ROOT/benches/cputime.sh
 .endc
 
 .end

@@ -78,6 +78,7 @@ else
     echo "offset_bracket_mv = $&bracket_mv"
   end
 end
+shell sh $ROOT/benches/cputime.sh
 .endc
 
 .end

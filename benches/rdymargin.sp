@@ -148,6 +148,7 @@ end
 let rdy_margin_ps = 1e12 * margin
 echo "rdy_margin_ps = $&rdy_margin_ps"
 echo "rdy_errors = $&errors"
+shell sh $ROOT/benches/cputime.sh
 .endc
 
 .end
