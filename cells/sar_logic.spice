@@ -26,16 +26,16 @@ Xfree4 TS4 test_n clk_n VSS VSS VDD VDD free4 sky130_fd_sc_hd__o21a_1
 * decisions of each pair, active low
 Xone_a RDY1 D1 RDY2 D2 VSS VSS VDD VDD one_a_n sky130_fd_sc_hd__a22oi_2
 Xone_b RDY3 D3 RDY4 D4 VSS VSS VDD VDD one_b_n sky130_fd_sc_hd__a22oi_2
-Xzero_a RDY1 N1 RDY2 N2 VSS VSS VDD VDD zero_a_n sky130_fd_sc_hd__a22oi_2
-Xzero_b RDY3 N3 RDY4 N4 VSS VSS VDD VDD zero_b_n sky130_fd_sc_hd__a22oi_2
-Xready_test RDY1 RDY2 RDY3 RDY4 TEST VSS VSS VDD VDD ready_test_n sky130_fd_sc_hd__o41ai_2
+Xzero_a RDY1 N1 RDY2 N2 VSS VSS VDD VDD zero_a_n sky130_fd_sc_hd__a22oi_1
+Xzero_b RDY3 N3 RDY4 N4 VSS VSS VDD VDD zero_b_n sky130_fd_sc_hd__a22oi_1
+Xready_test RDY1 RDY2 RDY3 RDY4 TEST VSS VSS VDD VDD ready_test_n sky130_fd_sc_hd__o41ai_1
 
 * zeros for the stages of the other pair's weights
 * In test mode the selected slice decides every bit, so these also take the other pair.
 Xtest_zero_a zero_a_n test_n VSS VSS VDD VDD test_zero_a sky130_fd_sc_hd__nor2_1
 Xtest_zero_b zero_b_n test_n VSS VSS VDD VDD test_zero_b sky130_fd_sc_hd__nor2_1
-Xzero_odd RDY1 N1 RDY2 N2 test_zero_b VSS VSS VDD VDD zero_odd_n sky130_fd_sc_hd__a221oi_2
-Xzero_even RDY3 N3 RDY4 N4 test_zero_a VSS VSS VDD VDD zero_even_n sky130_fd_sc_hd__a221oi_2
+Xzero_odd RDY1 N1 RDY2 N2 test_zero_b VSS VSS VDD VDD zero_odd_n sky130_fd_sc_hd__a221oi_1
+Xzero_even RDY3 N3 RDY4 N4 test_zero_a VSS VSS VDD VDD zero_even_n sky130_fd_sc_hd__a221oi_1
 Xzero_test zero_b_n test_n VSS VSS VDD VDD zero_test_n sky130_fd_sc_hd__or2_1
 
 * zeros for weight 1
@@ -86,14 +86,14 @@ Xtrial4 RDY3 RDY4 en4_n VSS VSS VDD VDD trial4 sky130_fd_sc_hd__o21ba_1
 * look_m sets weight m in both DACs of the pair that decides bit m, at START or bit m-2
 * in normal mode and at bit m-1 in test mode, when only the selected DAC of that pair moves.
 Xlook2 en1_n ready_test_n clk_delayed late_n VSS VSS VDD VDD look2 sky130_fd_sc_hd__o22ai_2
-Xlook3_en en1_n TEST en2_n test_n VSS VSS VDD VDD look3_en_n sky130_fd_sc_hd__o22a_1
-Xlook4_en en2_n TEST en3_n test_n VSS VSS VDD VDD look4_en_n sky130_fd_sc_hd__o22a_1
-Xlook5_en en3_n TEST en4_n test_n VSS VSS VDD VDD look5_en_n sky130_fd_sc_hd__o22a_1
-Xlook6_en en4_n TEST en5_n test_n VSS VSS VDD VDD look6_en_n sky130_fd_sc_hd__o22a_1
-Xlook3 RDY1 RDY2 look3_en_n VSS VSS VDD VDD look3 sky130_fd_sc_hd__o21ba_1
-Xlook4 RDY3 RDY4 look4_en_n VSS VSS VDD VDD look4 sky130_fd_sc_hd__o21ba_1
-Xlook5 RDY1 RDY2 look5_en_n VSS VSS VDD VDD look5 sky130_fd_sc_hd__o21ba_1
-Xlook6 RDY3 RDY4 look6_en_n VSS VSS VDD VDD look6 sky130_fd_sc_hd__o21ba_1
+Xlook3_en en1_n TEST en2_n test_n VSS VSS VDD VDD look3_en sky130_fd_sc_hd__o22ai_1
+Xlook4_en en2_n TEST en3_n test_n VSS VSS VDD VDD look4_en sky130_fd_sc_hd__o22ai_1
+Xlook5_en en3_n TEST en4_n test_n VSS VSS VDD VDD look5_en sky130_fd_sc_hd__o22ai_1
+Xlook6_en en4_n TEST en5_n test_n VSS VSS VDD VDD look6_en sky130_fd_sc_hd__o22ai_1
+Xlook3 RDY1 RDY2 look3_en VSS VSS VDD VDD look3 sky130_fd_sc_hd__o21a_1
+Xlook4 RDY3 RDY4 look4_en VSS VSS VDD VDD look4 sky130_fd_sc_hd__o21a_1
+Xlook5 RDY1 RDY2 look5_en VSS VSS VDD VDD look5 sky130_fd_sc_hd__o21a_1
+Xlook6 RDY3 RDY4 look6_en VSS VSS VDD VDD look6 sky130_fd_sc_hd__o21a_1
 
 * decided ones
 * set_m writes a decided one into the hypothesis-0 DAC and the code, and in test mode the
