@@ -176,9 +176,39 @@ def loops(table, conversions, residue, final, names, band, half):
     return analog, digital, settle
 
 
+def pointer_margins(table, conversions, rdys, enables, half):
+    """Margins of the pointer rules, from a decision's RDY falling to the enable it frees.
+
+    In look-ahead mode the stage of bit n may be enabled only after the RDY of the same
+    pair's decision n-2 has fallen; in test mode bit n+1 only after the RDY of bit n has
+    fallen. The enables are active low.
+    """
+    time = vector(table, "time")
+    rises = {k: crossings(time, vector(table, rdys.format(slice=k)), half, True) for k in SLICES}
+    falls = {k: crossings(time, vector(table, rdys.format(slice=k)), half, False) for k in SLICES}
+    enabled = {n: crossings(time, vector(table, enables.format(bit=n)), half, False)
+               for n in range(1, 7)}
+    normal, test = [], []
+    for (begin, end), test_slice, firings, _ in conversions:
+        for j, (t_fire, k, _) in enumerate(firings):
+            rise = rises[k][(rises[k] > t_fire) & (rises[k] < end)]
+            if not rise.size:
+                continue
+            fall = falls[k][falls[k] > rise[0]]
+            bit = j + 2 if test_slice else j + 3
+            if not fall.size or bit > 6:
+                continue
+            enable = enabled[bit][(enabled[bit] > begin) & (enabled[bit] < end)]
+            if not enable.size:
+                raise WaveformError(f"en{bit} is never enabled in the conversion at {begin:.3e} s")
+            (test if test_slice else normal).append(enable[0] - fall[0])
+    return normal, test
+
+
 def analyse(table, dac_bits="xcore.b{slice}_{bit}", tops="xcore.top{side}{slice}",
             clocks="xcore.ck{slice}", gates=("xcore.xsampler.gatep", "xcore.xsampler.gaten"),
-            rdys="xcore.rdy{slice}", start_node="xcore.start", skip=0):
+            rdys="xcore.rdy{slice}", start_node="xcore.start",
+            enables="xcore.xlogic.en{bit}_n", skip=0):
     """Firing order of every conversion, and the worst residue error at a firing.
 
     A residue is read where its CK starts to rise (10% of the supply), before the
@@ -254,11 +284,17 @@ def analyse(table, dac_bits="xcore.b{slice}_{bit}", tops="xcore.top{side}{slice}
         final = {point[6]: point[4] - step * point[3] for point in points}
         analog, digital, settle = loops(table, conversions, residue, final, names,
                                         LOOP_BAND, half)
+    normal, test = [], []
+    if all(enables.format(bit=n) in table or f"v({enables.format(bit=n)})" in table
+           for n in range(1, 7)):
+        normal, test = pointer_margins(table, conversions, rdys, enables, half)
     return {"firing_errors": firing_errors, "residue_error_mv": 1e3 * worst[0],
             "start_margin_ps": 1e12 * min(margins) if margins else None,
             "analog_loop_ps": 1e12 * max(analog) if analog else None,
             "digital_loop_ps": 1e12 * min(digital) if digital else None,
             "settle_path_ps": 1e12 * min(settle) if settle else None,
+            "enable_margin_ps": 1e12 * min(normal) if normal else None,
+            "step_margin_ps": 1e12 * min(test) if test else None,
             "worst": worst[1], "records": records, "firings": len(points),
             "errors": sorted(errors, reverse=True), "step_mv": 1e3 * step}
 
@@ -277,7 +313,7 @@ def main(argv=None):
                          tops=prefix + ".top{side}{slice}", clocks=prefix + ".ck{slice}",
                          gates=(prefix + ".xsampler.gatep", prefix + ".xsampler.gaten"),
                          rdys=prefix + ".rdy{slice}", start_node=prefix + ".start",
-                         skip=args.skip)
+                         enables=prefix + ".xlogic.en{bit}_n", skip=args.skip)
     except WaveformError as error:
         print(f"firings: {error}", file=sys.stderr)
         return 2
@@ -294,7 +330,8 @@ def main(argv=None):
         print("residue error not given: a conversion did not fire as the switching table says")
         return 0
     print(f"residue_error_mv = {result['residue_error_mv']:.4f}")
-    for name in ("start_margin_ps", "analog_loop_ps", "digital_loop_ps", "settle_path_ps"):
+    for name in ("start_margin_ps", "analog_loop_ps", "digital_loop_ps", "settle_path_ps",
+                 "enable_margin_ps", "step_margin_ps"):
         if result[name] is not None:
             print(f"{name} = {result[name]:.1f}")
     analog, digital, settle = (result[name] for name in

@@ -177,3 +177,47 @@ def test_no_loops_without_ready():
     table = one_conversion()
     del table["xcore.rdy3"]
     assert firings.analyse(table)["analog_loop_ps"] is None
+
+
+def with_enables(table, leads):
+    """Active-low enables for bits 3 to 6, each falling a lead after its pair's RDY fell."""
+    time = table["time"]
+    falls = [8e-9 + 1.5e-9 * j + 0.4e-9 + 0.6e-9 for j in range(6)]
+    for n in (1, 2):
+        table[f"xcore.xlogic.en{n}_n"] = np.where(time > 7e-9, 0.0, VDD)
+    for n, lead in zip(range(3, 7), leads):
+        table[f"xcore.xlogic.en{n}_n"] = np.where(time > falls[n - 3] + lead, 0.0, VDD)
+    return table
+
+
+def test_enable_margin_is_the_smallest_lead():
+    late = firings.analyse(with_enables(one_conversion(), [0.3e-9, 0.3e-9, 0.3e-9, 0.05e-9]))
+    early = firings.analyse(with_enables(one_conversion(), [0.05e-9, 0.3e-9, 0.3e-9, 0.3e-9]))
+    assert late["enable_margin_ps"] == pytest.approx(50, abs=3)
+    assert early["enable_margin_ps"] == pytest.approx(50, abs=3)
+    assert late["step_margin_ps"] is None
+    stale = firings.analyse(with_enables(one_conversion(), [0.3e-9, -0.1e-9, 0.3e-9, 0.3e-9]))
+    assert stale["enable_margin_ps"] == pytest.approx(-100, abs=3)
+
+
+def test_missing_enable_fails():
+    table = with_enables(one_conversion(), [0.3e-9] * 4)
+    table["xcore.xlogic.en5_n"] = np.full_like(table["time"], VDD)
+    with pytest.raises(firings.WaveformError, match="en5"):
+        firings.analyse(table)
+
+
+def test_step_margin_in_test_mode():
+    table = one_conversion(order=[2] * 6)
+    time = table["time"]
+    table["test"] = np.full_like(time, VDD)
+    for k in firings.SLICES:
+        table[f"ts{k}"] = np.full_like(time, VDD if k == 2 else 0.0)
+    falls = [8e-9 + 1.5e-9 * j + 1.0e-9 for j in range(6)]
+    table["xcore.xlogic.en1_n"] = np.where(time > 7e-9, 0.0, VDD)
+    for n in range(2, 7):
+        lead = 0.08e-9 if n == 4 else 0.25e-9
+        table[f"xcore.xlogic.en{n}_n"] = np.where(time > falls[n - 2] + lead, 0.0, VDD)
+    result = firings.analyse(table)
+    assert result["step_margin_ps"] == pytest.approx(80, abs=3)
+    assert result["enable_margin_ps"] is None
