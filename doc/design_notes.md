@@ -1,7 +1,7 @@
 # Design notes
 
 Each design failure met while building the converter, with its cause and fix. Figures are
-from schematic simulation.
+from schematic simulation unless a note says extracted.
 
 ## Sampler
 
@@ -35,6 +35,25 @@ from schematic simulation.
   and for DONE.
 - **test_ctrl could capture d6 late.** DONE (K6) and d6 changed on the same clock edge. DONE
   now passes a delay cell.
+- **Analog loop longer than the digital loop.** RDY reached a DAC bit through a pulse
+  generator, an OR of the four RDYs and flops clocked from it, 1.0 ns at tt and 1.4 ns at ss.
+  sar_logic was rebuilt with the pointer bypassed. Each DAC bit is one set/reset stage written
+  from the deciding slice's OUTP or OUTN qualified by its RDY, and the flags, pointer and
+  code registers are off that path (335 ps at tt and 440 ps at ss from RDY to the bit).
+- **Pointer stepped by a flop clocked from an OR of the RDYs.** It stepped about 1 ns late,
+  so the next decision was written into the previous bit. Each pair now has its own flag
+  chain, clocked when that pair's RDYs fall.
+- **Trial writes through two gates and a three-high stack.** They took 390 to 430 ps at tt.
+  Trials now come straight from RDY, with set-dominant stages for the hypothesis-0 DAC.
+- **START pulse too short to write DAC3 and DAC4.** It came from clkdlybuf4s15. It now comes
+  from clkdlybuf4s50.
+- **Unselected DAC lost its MSB in test mode.** The weight-1 stages are reset-dominant, and a
+  reset shared between slices cleared them. Each slice has its own weight-1 reset.
+- **DAC4's START write missed at ss.** The track release of each DAC came from a nor4 with
+  four PMOS in series and rose about 800 ps after CLK fell, after the START pulse. It is now
+  an o21a that rises ahead of START.
+- **Look-ahead trial enable late when RDY falls late.** An and-or gate after the enable
+  delayed the trial writes to 360 ps. It is now an inverting gate into an o21a.
 
 ## Comparator
 
@@ -47,6 +66,19 @@ from schematic simulation.
   path. It is now NAND3 and NAND2 with one L = 0.25 um stage.
 - **RDY margin of 101.5 ps at ff.** The first delay stage was lengthened to L = 0.25 um, which
   gives 118 ps.
+- **Top plate drifted 38 mV in 20 ns of precharge (59 mV at ss).** The drift bench shows the
+  cause. The tail floated in precharge and crept from 0.69 V to 1.03 V in subthreshold after
+  each decision, so the input channels faded slowly and a plate at 1.6 V followed by 30 mV.
+  The tail is now precharged to VDD with dp and dn, so the input pair is off while the top
+  plates float. The drift is 0.01 mV at tt and 0.02 mV at ss. The precharge-state input
+  capacitance rose from 2.7 to 14.4 fF.
+- **Layout offset of -6.9 mV (extracted).** xp and xn ran in different routing channels and
+  coupled unequally to VDD and to the falling tail. They now share mirrored tracks and lp and
+  ln run as a twisted pair, which leaves -1.7 mV.
+- **Extracted drift of 0.51 mV at ss.** The drawn tail and dp wiring slowed the precharge past
+  0.5 ns. The precharge devices were widened.
+- **Extracted offset sigma of 4.34 mV.** The 1.5/0.15 um latch nfets carry about as much
+  offset to the input as the input pair. Each is now two 2 um devices, which gives 2.99 mV.
 
 ## Clock selector
 
@@ -54,6 +86,15 @@ from schematic simulation.
   delay chain. It now uses fixed L = 0.5 um inverters.
 - **Missed refire in test mode at ff.** The set pulse was about 60 ps wide and reached only
   0.25 V. The three pulse-width stages are fixed at L = 0.35 um, so the pulse swings fully.
+- **Local-interconnect spacing at the gate contacts (layout).** Vertical pads next to the
+  diffusion contacts gave 584 spacing errors. The pads are horizontal and alternate between
+  two heights.
+- **Extracted delay of 833 ps at tt against 435 ps on the schematic.** Every connection went
+  up to a metal2 trunk between rows, which put 2 to 7 fF on nodes with 2 to 3 fF of gate
+  load. Direct metal1 links between neighbours and a metal2 track under each row brought it
+  to 596 ps.
+- **A changed decision fired 50 to 70 ps later than a repeated one (extracted).** The decision
+  steering sat in another row from the set gate. It now sits beside it.
 
 ## Whole converter
 
@@ -69,12 +110,11 @@ from schematic simulation.
   are not recorded.
 - **Residue error that grows with conversion time.** With the selector delay raised from
   L = 0.15 um to 0.25 um (about 300 ps more per bit) the worst residue error at tt rose from
-  5.9 mV to 9.7 mV instead of falling, and a test-mode conversion at tt ended one LSB off.
-  The worst firings are all on slice 3 at a full-scale input, late in the conversion. The
-  sampler bench had already shown that with a top plate near a rail the comparator's
-  precharge-state input capacitance creeps by about 7 mV over 10 ns, so the held charge is
-  taken to drift. The selector delay was set back to L = 0.15 um. The cause is not yet
-  proven by a bench of its own, and `dac_settling` stays open.
+  5.9 mV to 9.7 mV instead of falling. The worst firings were all on slice 3 at a full-scale
+  input, late in the conversion. The drift bench later showed the cause in the comparator
+  (the floating tail, under Comparator). With the tail precharged, the new sar_logic and the
+  extracted comparator and selector, the settle bench's worst residue error at tt is
+  1.25 mV.
 - **Residue not settled at ss.** In the settle bench at ss, slice 2 fires for d3 with its
   residue 69 mV away from its final value after the d1 = 0 MSB step. RDY to the DAC bit takes
   1.4 ns at ss and the MSB step 0.6 ns more, against a digital loop of 1.8 ns, so the 0.7
