@@ -163,7 +163,7 @@ def loops(table, conversions, residue, final, names, band, half):
                 cause = causes[causes < moved[-1]]
                 if cause.size:
                     t_in = settled_at(time, residue[k], final[(window, j)], moved[-1], at, band)
-                    analog.append(t_in - cause[-1])
+                    analog.append((t_in - cause[-1], k, t_fire))
             if test_slice:
                 if j >= 1 and decided[j - 1] == decided[j - 1]:
                     settle.append(t_fire - decided[j - 1])
@@ -290,7 +290,8 @@ def analyse(table, dac_bits="xcore.b{slice}_{bit}", tops="xcore.top{side}{slice}
         normal, test = pointer_margins(table, conversions, rdys, enables, half)
     return {"firing_errors": firing_errors, "residue_error_mv": 1e3 * worst[0],
             "start_margin_ps": 1e12 * min(margins) if margins else None,
-            "analog_loop_ps": 1e12 * max(analog) if analog else None,
+            "analog_loop_ps": 1e12 * max(analog)[0] if analog else None,
+            "longest_analog": max(analog) if analog else None,
             "digital_loop_ps": 1e12 * min(digital) if digital else None,
             "settle_path_ps": 1e12 * min(settle) if settle else None,
             "enable_margin_ps": 1e12 * min(normal) if normal else None,
@@ -334,6 +335,9 @@ def main(argv=None):
                  "enable_margin_ps", "step_margin_ps"):
         if result[name] is not None:
             print(f"{name} = {result[name]:.1f}")
+    if result["longest_analog"]:
+        _, k, t_fire = result["longest_analog"]
+        print(f"longest analog loop: slice {k}, firing at {t_fire * 1e9:.3f} ns")
     analog, digital, settle = (result[name] for name in
                                ("analog_loop_ps", "digital_loop_ps", "settle_path_ps"))
     if analog and digital:
