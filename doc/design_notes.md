@@ -168,7 +168,7 @@ The trapezoidal rule with trtol 1 gave 4.70 mV on the settle bench, but in 6,534
 
 The run was repeated on the settle bench after the sar_logic rebuild and the drift fix
 (extracted comparator and selector, tt). The reference gave 1.19 mV of residue error and a
-loop ratio of 0.346. Gear at the default reltol gave 1.25 mV and 0.327 (3,793 against 4,204
-timepoints before), and the trapezoidal rule gave 1.12 mV but 0.479, because it rings longer
-after the switching glitch of a DAC whose bits move in opposite directions, so the settle
-bench keeps gear.
+loop ratio of 0.346. Gear at the default reltol gave 1.25 mV and 0.327 in 4,203 timepoints.
+The trapezoidal rule gave 1.12 mV but 0.479 in 2,343 timepoints, because it lets the
+switching glitch of a DAC whose bits move in opposite directions recover about 0.3 ns later,
+so the settle bench keeps gear.
