@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working
 concrete cases by hand. A second reading of the plan and the specification added cases
-R1 to R3. Each row gives the failing case, its severity, the fix now in the design and the
+R1 to R3. After the first circuit the revised plan was read again (cases 13 to 16), and
+each repair of the second circuit (cases S1 to S8) is listed with the run that covers it. Each row gives the failing case, its severity, the fix now in the design and the
 test or run that covers it. "Not yet built" names the part of the work that brings the
 cover, and the item stays in ``signoff/pending`` until then.
 
@@ -50,9 +51,8 @@ cover, and the item stays in ``signoff/pending`` until then.
        falls, and move charge into the shared input.
      - margin on the ramp rows
      - START is a delayed copy of the falling CLK, placed after the boosted-gate fall.
-     - ``settle`` bench, whose residue reading starts from the top plates held before the
-       first bottom-plate move. The printed margin from gate fall to the first bottom-plate
-       move is not yet built (listed in ``signoff/pending``).
+     - Project row ``start_margin`` (``settle`` bench, every corner): from both boosted gates
+       below 10% of the supply to the first DAC bit that moves, at least 0 ps.
    * - 6
      - 2,000 transistors at 38 to 54 s per conversion make CI take an hour.
      - CI time
@@ -81,13 +81,14 @@ cover, and the item stays in ``signoff/pending`` until then.
      - A test-mode bit takes about 3 ns at ss, so six bits overrun a 40 MS/s window.
      - breaks the tester at ss
      - Test mode runs at 20 MS/s, and a frame without DONE is sent as invalid.
-     - ``testconv`` bench at 20 MS/s at every corner. The trip run at ss as a make target is
-       not yet built (listed in ``signoff/pending``).
+     - ``testconv`` bench at 20 MS/s at every corner, and ``make trip-ss``, the trip bench at
+       ss, whose result is recorded in the README.
    * - 11
      - The loop margin was stated twice with different factors.
      - margin
      - One rule: the analog loop is at most 0.7 times the shortest digital loop.
-     - ``settle`` bench (residue error at every firing).
+     - Project row ``loop_ratio`` (``settle`` bench, every corner), and the residue error at
+       every firing.
    * - 12
      - A late d1 just before the cut-off leaves the trial code 16 LSB from the true one.
      - minor
@@ -116,3 +117,86 @@ cover, and the item stays in ``signoff/pending`` until then.
        acknowledge within a stated number of TCK cycles is cancelled and sent with
        valid = 0.
      - ``tb/test_ctrl_tb.sv`` (frames, timeout frame, late acknowledge).
+   * - 13
+     - Test mode, slice 1, code 5: the pointer steps to bit 2 while RDY1 is still high with
+       OUTN1 = 1, so the bit-2 stage is reset and held, and codes 0 to 15 read 16.
+     - breaks function (test mode)
+     - In test mode the pointer steps only after RDY of the selected slice has fallen, and bit
+       n+1's trial value is set by bit n's own enable. In normal mode bit n's stage is enabled
+       only after the pair's bit n-2 RDY has fallen.
+     - ``testconv`` with codes 5, 21, 42 and 58 on every slice at every corner; project rows
+       ``enable_margin`` (``settle``) and ``step_margin`` (``testconv``), at least 50 ps.
+   * - 14
+     - The MOSFET and CPU budgets did not close: a pointer-bypassed sar_logic in kit cells
+       puts the core near 1,570 MOSFETs and 20 s per conversion, and CI near an hour.
+     - CI time
+     - Budgets of 1,600 MOSFETs and 20 s per conversion at the chosen integrator settings;
+       test-mode benches on lasar_core; the trip search in one transient per slice; runs
+       scheduled eight at a time; device bypass dropped as a lever.
+     - CPU seconds printed by every run; ``.ci/run`` prints its wall and CPU time; the README
+       records both.
+   * - 15
+     - The loop rule paired the ss analog loop with the ff digital loop, which asked for
+       about 1 ns of selector delay at tt.
+     - margin (stretch rows)
+     - The 0.7 rule holds at each corner between that corner's own loops.
+     - Project row ``loop_ratio`` (``settle`` bench prints both loops and their ratio at every
+       corner).
+   * - 16
+     - A one-row ABBA input pair cannot mirror INP onto INN. 1 fF of difference between dp and
+       dn is about 17 mV of offset in all four comparators, which costs code 0 or 63.
+     - breaks ``ramp_missing_codes``
+     - Cross-quad input pair with equal unshared drains and dummies, INP and INN routed as
+       mirror images.
+     - Row ``comparator_nominal_offset`` of ``signoff/comparator.toml`` (extracted comparator,
+       within 5 mV at every corner); the ramp rows on the extracted core.
+   * - S1
+     - The analog loop (RDY through a pulse generator, an OR of the four RDYs and flops to the
+       DAC bit) was 1.0 ns at tt and 1.4 ns at ss, longer than the digital loop, so
+       ``dac_settling`` missed at every corner.
+     - breaks ``dac_settling``
+     - Pointer bypassed: each DAC bit is one set/reset stage written by the deciding slice's
+       OUTP or OUTN qualified by its RDY; flops off the loop.
+     - ``dac_settling`` and project row ``loop_ratio`` (``settle``, every corner);
+       ``logic_table`` (``logicsim``, every corner).
+   * - S2
+     - The default trapezoidal rule doubled the residue error on the floating top plates, and
+       a floating comparator tail let a held top plate drift by 38 mV in 20 ns (59 mV at ss).
+     - breaks ``dac_settling`` and the test-mode rows
+     - Integrator chosen per bench from one convergence run (design notes); comparator tail
+       precharged to VDD.
+     - Project row ``comparator_drift`` (``drift`` bench, every corner, at most 0.5 mV).
+   * - S3
+     - Test mode missed ``test_code_error`` and ``test_residue`` at ss.
+     - breaks the test-mode rows
+     - The new sar_logic and a settle delay of at least 1.5 times the analog loop at ss.
+     - ``testconv`` rows at every corner; project row ``test_settle_ratio``.
+   * - S4
+     - The pointer rules of case 13 have no measured margin.
+     - breaks function (stale decisions)
+     - Margins printed from the whole core.
+     - Project rows ``enable_margin`` and ``step_margin``.
+   * - S5
+     - ``logic_table`` checked every output 1.9 ns after its decision, so a correct but slow
+       path at ss counted as an error while a path too slow for the loop rule could pass.
+     - breaks ``logic_table`` at ss
+     - The check time follows from the loop rule: RDY rise plus the logic's share of the
+       analog loop at that corner.
+     - ``logic_table`` (``logicsim``, every corner).
+   * - S6
+     - The ramp printed unfinished conversions, but no row held them.
+     - a stalled conversion would pass the ramp rows
+     - Project row.
+     - Project row ``unfinished_conversions`` (``ramp``, every corner, at most 0).
+   * - S7
+     - The DAC units' mismatch had no bench, so the DAC's own DNL was not known.
+     - model input missing
+     - A bench reads every unit of one DAC over ten fixed seeds.
+     - Project row ``dac_dnl`` (``dacunits``, ten seeds, at most 0.1 LSB); it also prints the
+       unit sigma.
+   * - S8
+     - The corners cross: the specification's ranges allow fast and hot at low supply, and
+       passives opposite to the transistors, which no locked corner covers.
+     - unknown
+     - ``make crossed`` runs each block's shortest bench at those crossings.
+     - ``make crossed``, results recorded in the README.
