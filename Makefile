@@ -10,9 +10,9 @@ DECKS := convert convert80 settle testconv speedup shortramp
 
 .PHONY: sim test unit logic decks synth check-generated layout signoff crossed trip-ss pending plots clean
 
-sim:
-	signoff sim $(CONFIG) shortramp --corner tt | sed -n '/^shortramp/p'
-	grep '^conversion ' build/signoff/lasar.sim.shortramp/spec/shortramp/tt/run.log
+sim: layout
+	signoff sim benches/sim.toml shortramp --corner tt | sed -n '/^shortramp/p'
+	grep '^conversion ' build/signoff/sim.sim.shortramp/spec/shortramp/tt/run.log
 
 test: check-generated unit logic signoff pending
 
