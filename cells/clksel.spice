@@ -1,11 +1,11 @@
-.subckt clksel VDD VSS CLK RDYa RDYb OUTPa OUTPb RDYx RDYy START STOP TEST TSa TSb CKx CKy lsel=0.15 lset=0.35
+.subckt clksel VDD VSS CLK RDYa RDYb OUTPa OUTPb RDYx RDYy START STOP TEST TSa TSb CKx CKy lsel=0.15 lset=0.45
 
 * mode
 xntest_p ntest TEST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xntest_n ntest TEST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * decision steering
-* OUTPa and OUTPb settle a comparator setup margin ahead of their RDY, so this path is off the loop.
+* outpa and outpb settle a setup margin ahead of their rdy, so this path is off the loop
 xopa_p opa_n OUTPa VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xopa_n opa_n OUTPa VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xopb_p opb_n OUTPb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -28,7 +28,7 @@ xfb_n1 fb OUTPb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xfb_n2 fb TEST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * start pulse
-* In normal mode the rising edge of START fires CKx once; in test mode START enters through the return path.
+* in normal mode the rising edge of start fires ckx once, in test mode start enters through the return path
 xst1_p st1 START VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ long pulse, whatever lsel is
 xst1_n st1 START VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xst2_p st2 st1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -38,12 +38,13 @@ xst3_n st3 st2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd
 xspx_p1 spx_n START VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xspx_p2 spx_n st3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xspx_p3 spx_n ntest VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xspx_n1 spx_n START spx_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xspx_n2 spx_1 st3 spx_2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xspx_n3 spx_2 ntest VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xspx_n1 spx_n START spx_1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ start delay matches the selector
+xspx_n2 spx_1 st3 spx_2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xspx_n3 spx_2 ntest VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * test-mode return
-* lset sets the settle delay from RDYx falling to CKx firing again, together with the selector delay.
+* lset sets the settle delay from rdyx falling to ckx firing again, which must be at least 1.5 times
+* the analog loop at ss
 xrt_p1 rt_1 RDYx VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xrt_p2 rt0 RDYy rt_1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xrt_n1 rt0 RDYx VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -75,19 +76,18 @@ xty_n4 ty_3 TSb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 
 * set levels
 * lx rises on a 1-decision of the deciding pair, on the start pulse, or in test mode once the delayed
-* RDY has fallen; ly likewise on a 0-decision. Only rising edges fire, so a level that outlasts the
-* decision cannot fire a slice twice.
+* rdy has fallen, and ly likewise on a 0-decision
 xdx_pa1 dx_m RDYa VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xdx_pa2 dx_m ea VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xdx_pb1 dx_n RDYb dx_m VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xdx_pb2 dx_n eb dx_m VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xdx_na1 dx_n RDYa dx_a VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xdx_na2 dx_a ea VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xdx_nb1 dx_n RDYb dx_b VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xdx_nb2 dx_b eb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlx_p1 lx dx_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlx_p2 lx spx_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlx_p3 lx tx_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdx_na1 dx_n RDYa dx_a VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ on the delay path
+xdx_na2 dx_a ea VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xdx_nb1 dx_n RDYb dx_b VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xdx_nb2 dx_b eb VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xlx_p1 lx dx_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ drives the lsel chain
+xlx_p2 lx spx_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xlx_p3 lx tx_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xlx_n1 lx dx_n lx_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xlx_n2 lx_1 spx_n lx_2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xlx_n3 lx_2 tx_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -95,78 +95,69 @@ xdy_pa1 dy_m RDYa VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.36
 xdy_pa2 dy_m fa VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xdy_pb1 dy_n RDYb dy_m VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xdy_pb2 dy_n fb dy_m VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xdy_na1 dy_n RDYa dy_a VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xdy_na2 dy_a fa VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xdy_nb1 dy_n RDYb dy_b VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xdy_nb2 dy_b fb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xly_p1 ly dy_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xly_p2 ly ty_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdy_na1 dy_n RDYa dy_a VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ on the delay path
+xdy_na2 dy_a fa VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xdy_nb1 dy_n RDYb dy_b VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xdy_nb2 dy_b fb VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xly_p1 ly dy_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ drives the lsel chain
+xly_p2 ly ty_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xly_n1 ly dy_n ly_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xly_n2 ly_1 ty_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * selector delay x
-* lsel sets the selector delay. cx4 is the delayed level, and cx5 to cx7 set the width of
-* the set pulse, which must stay above 100 ps at ff whatever lsel is.
+* lsel sets the selector delay. cx3 to cx5 set the width of the set pulse, which is only
+* started by a rising edge, so a level that outlasts the decision never fires a slice twice.
 xcx1_p cx1 lx VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l={lsel} ad=0.244 as=0.244 pd=2.26 ps=2.26
 xcx1_n cx1 lx VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lsel} ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcx2_p cx2 cx1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l={lsel} ad=0.244 as=0.244 pd=2.26 ps=2.26
-xcx2_n cx2 cx1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lsel} ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcx3_p cx3 cx2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l={lsel} ad=0.244 as=0.244 pd=2.26 ps=2.26
-xcx3_n cx3 cx2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lsel} ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcx4_p cx4 cx3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l={lsel} ad=0.244 as=0.244 pd=2.26 ps=2.26
-xcx4_n cx4 cx3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lsel} ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcx5_p cx5 cx4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ set pulse width
+xcx2_p cx2 cx1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l={lsel} ad=0.365 as=0.365 pd=3.1 ps=3.1 $ drives the set gate
+xcx2_n cx2 cx1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l={lsel} ad=0.183 as=0.183 pd=1.84 ps=1.84
+xcx3_p cx3 cx2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ set pulse width
+xcx3_n cx3 cx2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcx4_p cx4 cx3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcx4_n cx4 cx3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcx5_p cx5 cx4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xcx5_n cx5 cx4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcx6_p cx6 cx5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xcx6_n cx6 cx5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcx7_p cx7 cx6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xcx7_n cx7 cx6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ckx latch
-* The set pulse passes only while CLK, STOP and RDYx are low, so a slice whose RDY is still high
-* is never clocked. RDYx or CLK resets the latch.
+* ckx is itself the latch node, set by the pulse and held by qx_n until rdyx or clk resets it.
+* gox passes the pulse only while clk, stop and rdyx are low, so a slice whose rdy is high is
+* never clocked.
 xgox_p1 gox_1 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xgox_p2 gox_2 STOP gox_1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xgox_p3 gox RDYx gox_2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xgox_n1 gox CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgox_n2 gox STOP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgox_n3 gox RDYx VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsetx_p1 setx_n cx4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsetx_p2 setx_n cx7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsetx_p1 setx_n cx2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsetx_p2 setx_n cx5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsetx_p3 setx_n gox VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsetx_n1 setx_n cx4 setx_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsetx_n2 setx_1 cx7 setx_2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsetx_n3 setx_2 gox VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsetx_n1 setx_n cx2 setx_1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ three in series drive the ck pfets
+xsetx_n2 setx_1 cx5 setx_2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xsetx_n3 setx_2 gox VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xrstx_p1 rstx_1 RDYx VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xrstx_p2 rstx_n CLK rstx_1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xrstx_n1 rstx_n RDYx VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrstx_n2 rstx_n CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xqx_p1 qx setx_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xqx_p2 qx qx_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xqx_n1 qx setx_n qx_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xqx_n2 qx_1 qx_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xqnx_p1 qx_n qx VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xqnx_p2 qx_n rstx_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xqnx_n1 qx_n qx qnx_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xqnx_n2 qnx_1 rstx_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xckx_p CKx qx_n VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ comparator tail and precharge gates
-xckx_n CKx qx_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrstx_n1 rstx_n RDYx VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ quick reset after rdyx
+xrstx_n2 rstx_n CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xqx_p1 qx_n CKx VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ drives the hold fingers
+xqx_p2 qx_n rstx_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xqx_n1 qx_n CKx qx_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xqx_n2 qx_1 rstx_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xckx_p1 CKx setx_n VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ ck edge about 100 ps into a comparator
+xckx_p2 CKx qx_n VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ holds ck after the pulse
+xckx_n1 CKx setx_n ckx_1 VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xckx_n2 ckx_1 qx_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * selector delay y
 xcy1_p cy1 ly VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l={lsel} ad=0.244 as=0.244 pd=2.26 ps=2.26
 xcy1_n cy1 ly VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lsel} ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcy2_p cy2 cy1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l={lsel} ad=0.244 as=0.244 pd=2.26 ps=2.26
-xcy2_n cy2 cy1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lsel} ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcy3_p cy3 cy2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l={lsel} ad=0.244 as=0.244 pd=2.26 ps=2.26
-xcy3_n cy3 cy2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lsel} ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcy4_p cy4 cy3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l={lsel} ad=0.244 as=0.244 pd=2.26 ps=2.26
-xcy4_n cy4 cy3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lsel} ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcy5_p cy5 cy4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ set pulse width
+xcy2_p cy2 cy1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l={lsel} ad=0.365 as=0.365 pd=3.1 ps=3.1 $ drives the set gate
+xcy2_n cy2 cy1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l={lsel} ad=0.183 as=0.183 pd=1.84 ps=1.84
+xcy3_p cy3 cy2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ set pulse width
+xcy3_n cy3 cy2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcy4_p cy4 cy3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcy4_n cy4 cy3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcy5_p cy5 cy4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xcy5_n cy5 cy4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcy6_p cy6 cy5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xcy6_n cy6 cy5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcy7_p cy7 cy6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xcy7_n cy7 cy6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * cky latch
 xgoy_p1 goy_1 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
@@ -175,25 +166,23 @@ xgoy_p3 goy RDYy goy_2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.3
 xgoy_n1 goy CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgoy_n2 goy STOP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgoy_n3 goy RDYy VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsety_p1 sety_n cy4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsety_p2 sety_n cy7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsety_p1 sety_n cy2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsety_p2 sety_n cy5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsety_p3 sety_n goy VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsety_n1 sety_n cy4 sety_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsety_n2 sety_1 cy7 sety_2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsety_n3 sety_2 goy VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsety_n1 sety_n cy2 sety_1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ three in series drive the ck pfets
+xsety_n2 sety_1 cy5 sety_2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xsety_n3 sety_2 goy VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xrsty_p1 rsty_1 RDYy VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xrsty_p2 rsty_n CLK rsty_1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xrsty_n1 rsty_n RDYy VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrsty_n2 rsty_n CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xqy_p1 qy sety_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xqy_p2 qy qy_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xqy_n1 qy sety_n qy_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xqy_n2 qy_1 qy_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xqny_p1 qy_n qy VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xqny_p2 qy_n rsty_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xqny_n1 qy_n qy qny_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xqny_n2 qny_1 rsty_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xcky_p CKy qy_n VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ comparator tail and precharge gates
-xcky_n CKy qy_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrsty_n1 rsty_n RDYy VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ quick reset after rdyx
+xrsty_n2 rsty_n CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xqy_p1 qy_n CKy VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ drives the hold fingers
+xqy_p2 qy_n rsty_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xqy_n1 qy_n CKy qy_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xqy_n2 qy_1 rsty_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcky_p1 CKy sety_n VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ ck edge about 100 ps into a comparator
+xcky_p2 CKy qy_n VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ holds ck after the pulse
+xcky_n1 CKy sety_n cky_1 VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xcky_n2 cky_1 qy_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 .ends clksel

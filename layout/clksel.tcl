@@ -1,10 +1,11 @@
-# selector delay stages (cx1..cx4, cy1..cy4) and test-mode settle stages (rs1..rs4)
+# selector delay stages (cx1, cx2, cy1, cy2) and test-mode settle stages (rs1..rs4)
 set lsel 0.15
-set lset 0.35
+set lset 0.45
 
 # gates: pmos chain, nmos chain, pmos w, nmos w, l
-# A chain lists diffusion nets and gate nets in turn, so neighbouring devices share a contact.
-# ckx and cky are drawn as two fingers of half the schematic width, which LVS merges.
+# a chain lists diffusion nets and gate nets in turn, so neighbouring devices share a contact
+# ckx and cky are fingers of one width, two on qx_n and four on setx_n, which LVS merges. The hold
+# fingers come first so that the rail contact between them is off the output strap.
 set gates [dict create \
     ntest  {{VDD TEST ntest} {VSS TEST ntest} 0.84 0.42 0.15} \
     opa    {{VDD OUTPa opa_n} {VSS OUTPa opa_n} 0.84 0.42 0.15} \
@@ -16,34 +17,36 @@ set gates [dict create \
     st1    {{VDD START st1} {VSS START st1} 0.84 0.42 0.5} \
     st2    {{VDD st1 st2} {VSS st1 st2} 0.84 0.42 0.5} \
     st3    {{VDD st2 st3} {VSS st2 st3} 0.84 0.42 0.5} \
-    spx    {{spx_n START VDD st3 spx_n ntest VDD} {spx_n START spx_1 st3 spx_2 ntest VSS} 0.84 0.84 0.15} \
+    spx    {{spx_n START VDD st3 spx_n ntest VDD} {spx_n START spx_1 st3 spx_2 ntest VSS} 0.84 1.68 0.15} \
     rt     {{VDD RDYx rt_1 RDYy rt0} {VSS RDYx rt0 RDYy VSS} 1.26 0.42 0.15} \
     tx     {{tx_n TSa VDD rs_n tx_n START VDD TEST tx_n} {VSS TSa tx_3 rs_n tx_2 START tx_1 TEST tx_n} 0.84 0.84 0.15} \
     ty     {{ty_n TSb VDD rs_n ty_n START VDD TEST ty_n} {VSS TSb ty_3 rs_n ty_2 START ty_1 TEST ty_n} 0.84 0.84 0.15} \
-    dx     {{VDD ea dx_m eb dx_n RDYb dx_m RDYa VDD} {dx_a ea VSS eb dx_b RDYb dx_n RDYa dx_a} 1.26 0.84 0.15} \
-    dy     {{VDD fa dy_m fb dy_n RDYb dy_m RDYa VDD} {dy_a fa VSS fb dy_b RDYb dy_n RDYa dy_a} 1.26 0.84 0.15} \
-    lx     {{lx dx_n VDD spx_n lx tx_n VDD} {lx dx_n lx_1 spx_n lx_2 tx_n VSS} 0.84 0.84 0.15} \
-    ly     {{VDD dy_n ly ty_n VDD} {ly dy_n ly_1 ty_n VSS} 0.84 0.84 0.15} \
+    dx     {{VDD ea dx_m eb dx_n RDYb dx_m RDYa VDD} {dx_a ea VSS eb dx_b RDYb dx_n RDYa dx_a} 1.26 1.26 0.15} \
+    dy     {{VDD fa dy_m fb dy_n RDYb dy_m RDYa VDD} {dy_a fa VSS fb dy_b RDYb dy_n RDYa dy_a} 1.26 1.26 0.15} \
+    lx     {{lx dx_n VDD spx_n lx tx_n VDD} {lx dx_n lx_1 spx_n lx_2 tx_n VSS} 1.26 0.84 0.15} \
+    ly     {{VDD dy_n ly ty_n VDD} {ly dy_n ly_1 ty_n VSS} 1.26 0.84 0.15} \
     gox    {{VDD CLK gox_1 STOP gox_2 RDYx gox} {VSS CLK gox STOP VSS RDYx gox} 1.26 0.42 0.15} \
     goy    {{VDD CLK goy_1 STOP goy_2 RDYy goy} {VSS CLK goy STOP VSS RDYy goy} 1.26 0.42 0.15} \
-    setx   {{VDD gox setx_n cx7 VDD cx4 setx_n} {VSS gox setx_2 cx7 setx_1 cx4 setx_n} 0.84 0.84 0.15} \
-    sety   {{VDD goy sety_n cy7 VDD cy4 sety_n} {VSS goy sety_2 cy7 sety_1 cy4 sety_n} 0.84 0.84 0.15} \
-    rstx   {{VDD RDYx rstx_1 CLK rstx_n} {VSS RDYx rstx_n CLK VSS} 1.26 0.42 0.15} \
-    rsty   {{VDD RDYy rsty_1 CLK rsty_n} {VSS RDYy rsty_n CLK VSS} 1.26 0.42 0.15} \
-    qx     {{VDD setx_n qx qx_n VDD} {qx setx_n qx_1 qx_n VSS} 0.84 0.84 0.15} \
-    qy     {{VDD sety_n qy qy_n VDD} {qy sety_n qy_1 qy_n VSS} 0.84 0.84 0.15} \
-    qnx    {{VDD qx qx_n rstx_n VDD} {qx_n qx qnx_1 rstx_n VSS} 0.84 0.84 0.15} \
-    qny    {{VDD qy qy_n rsty_n VDD} {qy_n qy qny_1 rsty_n VSS} 0.84 0.84 0.15} \
-    ckx    {{VDD qx_n CKx qx_n VDD} {VSS qx_n CKx qx_n VSS} 1.5 0.75 0.15} \
-    cky    {{VDD qy_n CKy qy_n VDD} {VSS qy_n CKy qy_n VSS} 1.5 0.75 0.15} \
+    setx   {{VDD cx2 setx_n cx5 VDD gox setx_n} {setx_n cx2 setx_1 cx5 setx_2 gox VSS} 0.84 1.68 0.15} \
+    sety   {{VDD cy2 sety_n cy5 VDD goy sety_n} {sety_n cy2 sety_1 cy5 sety_2 goy VSS} 0.84 1.68 0.15} \
+    rstx   {{VDD RDYx rstx_1 CLK rstx_n} {VSS RDYx rstx_n CLK VSS} 1.26 0.84 0.15} \
+    rsty   {{VDD RDYy rsty_1 CLK rsty_n} {VSS RDYy rsty_n CLK VSS} 1.26 0.84 0.15} \
+    qx     {{VDD CKx qx_n rstx_n VDD} {qx_n CKx qx_1 rstx_n VSS} 1.26 0.84 0.15} \
+    qy     {{VDD CKy qy_n rsty_n VDD} {qy_n CKy qy_1 rsty_n VSS} 1.26 0.84 0.15} \
+    ckx    {{VDD qx_n CKx qx_n VDD setx_n CKx setx_n VDD setx_n CKx setx_n VDD} \
+            {ckx_1 qx_n VSS qx_n ckx_1 setx_n CKx setx_n ckx_1 setx_n CKx setx_n ckx_1} 1.75 0.84 0.15} \
+    cky    {{VDD qy_n CKy qy_n VDD sety_n CKy sety_n VDD sety_n CKy sety_n VDD} \
+            {cky_1 qy_n VSS qy_n cky_1 sety_n CKy sety_n cky_1 sety_n CKy sety_n cky_1} 1.75 0.84 0.15} \
 ]
-proc inverter {in out l} {
-    return [list [list VDD $in $out] [list VSS $in $out] 0.84 0.42 $l]
+proc inverter {in out l {wp 0.84} {wn 0.42}} {
+    return [list [list VDD $in $out] [list VSS $in $out] $wp $wn $l]
 }
-foreach i {1 2 3 4 5 6 7} {
-    set l [expr {$i <= 4 ? $lsel : 0.35}]
-    dict set gates cx$i [inverter [expr {$i == 1 ? "lx" : "cx[expr {$i - 1}]"}] cx$i $l]
-    dict set gates cy$i [inverter [expr {$i == 1 ? "ly" : "cy[expr {$i - 1}]"}] cy$i $l]
+# cx2 is wider than the other stages because it drives the set gate
+foreach i {1 2 3 4 5} {
+    set l [lindex [list $lsel $lsel 0.15 0.35 0.35] [expr {$i - 1}]]
+    set w [expr {$i == 2 ? {1.26 0.63} : {0.84 0.42}}]
+    dict set gates cx$i [inverter [expr {$i == 1 ? "lx" : "cx[expr {$i - 1}]"}] cx$i $l {*}$w]
+    dict set gates cy$i [inverter [expr {$i == 1 ? "ly" : "cy[expr {$i - 1}]"}] cy$i $l {*}$w]
 }
 foreach i {1 2 3 4} {
     dict set gates rs$i [inverter [expr {$i == 1 ? "rt0" : "rs[expr {$i - 1}]"}] \
@@ -52,27 +55,27 @@ foreach i {1 2 3 4} {
 
 # rows from top to bottom: signal flow away from the spine (out) or towards it (in), then
 # pairs of gates from the spine outward, x half and y half
-# The y half mirrors the x half about the spine, so both clocks see the same wiring.
+# the y half mirrors the x half about the spine, so both clocks see the same wiring
 set rows {
-    D out {{spx rt} {st3 rs1} {st2 rs2} {st1 rs3} {ntest rs4}}
-    C out {{tx ty} {opb {}} {eb fb} {gox goy} {rstx rsty}}
-    A out {{opa {}} {ea fa} {dx dy} {lx ly} {cx1 cy1} {cx2 cy2} {cx3 cy3} {cx4 cy4}}
-    B in {{ckx cky} {qnx qny} {qx qy} {setx sety} {cx7 cy7} {cx6 cy6} {cx5 cy5}}
+    T out {{{} rt} {st3 rs1} {st2 rs2} {st1 rs3} {ntest rs4} {tx ty} {opb {}} {eb fb}
+           {gox goy} {rstx rsty} {qx qy}}
+    M out {{opa {}} {ea fa} {spx {}} {dx dy} {lx ly} {cx1 cy1} {cx2 cy2} {cx3 cy3} {cx4 cy4}
+           {cx5 cy5} {setx sety} {ckx cky}}
 }
 
 # nets that change rows, on a vertical metal2 riser
-set shared {TEST START rs_n RDYx RDYy}
-set spine_pairs {{spx_n {}} {eb fb} {tx_n ty_n}}
-set edge_pairs {{cx4 cy4} {} {gox goy} {rstx_n rsty_n}}
-# The empty edge slot keeps gox off the cx4 riser, which is on the delay path.
+set shared {TEST START}
+set spine_pairs {{st3 {}} {ntest {}} {eb fb} {tx_n ty_n}}
+set edge_pairs {{CKx CKy} {qx_n qy_n} {gox goy}}
 
 # nets kept within their row on a metal2 track under the gate contacts
-set under {qx_n qy_n cx7 cy7}
+set under {cx2 cy2 setx_n sety_n}
 
 # row cross-section, from the VSS rail centre
-set ndiff_top 1.63
-set pdiff_bottom 2.77
-set vdd_rail 5.0
+# the rails are 5.57 um apart so that the 1.68 um set nfets clear the substrate tap
+set ndiff_top 2.2
+set pdiff_bottom 3.34
+set vdd_rail 5.57
 set contact_low [expr {$ndiff_top + 0.275}]
 set contact_high [expr {$pdiff_bottom - 0.32}]
 set under_track [expr {$contact_low - 0.46}]
@@ -161,17 +164,19 @@ proc gate {name side flow u} {
     }
 
     # source and drain contacts
-    # An inner net met twice in one chain is joined by a local-interconnect jumper beyond the
-    # diffusion, and a rail contact under that jumper reaches its rail on metal1 instead.
+    # an inner net met more than once in a chain is joined by a local-interconnect jumper beyond
+    # the diffusion, and a rail contact under that jumper reaches its rail on metal1 instead
     foreach chain {pchain nchain} rail {VDD VSS} w [list $wp $wn] ymid [list $yp $yn] \
             yrail [list $vdd_rail 0] dir {1 -1} {
         set list $contacts($chain)
         set yjump [expr {$ymid + $dir * ($w / 2.0 + 0.275)}]
         set first -1
         set last -1
+        set jumper ""
         foreach net $list {
             set all [lsearch -all $list $net]
             if {$net ni [list $rail $out] && [llength $all] > 1} {
+                set jumper $net
                 set first [lindex $all 0]
                 set last [lindex $all end]
                 set x1 [expr {$side * ($a0 + $first * $step)}]
@@ -191,7 +196,7 @@ proc gate {name side flow u} {
             } elseif {$net eq $out} {
                 mcon $x $ymid
                 rect m1 $x [expr {$ymid - 0.145}] $xout [expr {$ymid + 0.145}]
-            } elseif {$i == $first || $i == $last} {
+            } elseif {$net eq $jumper} {
                 rect li [expr {$x - 0.085}] $ymid [expr {$x + 0.085}] $yjump
             }
             incr i
