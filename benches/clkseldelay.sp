@@ -41,36 +41,67 @@ vnx innx 0 0.895
 xx vdd vss ckx inpx innx outpx outnx rdyx comparator
 xy vdd vss cky inpx innx outpy outny rdyy comparator
 
+* CK wiring inside the drawn comparator, which this schematic comparator lacks
+cwirex ckx vss 4.5f
+cwirey cky vss 4.5f
+
 .control
 tran 10p 23n
 wrdata clkseldelay.txt v(clk) v(cka) v(outpa) v(rdya) v(rdyb) v(ckx) v(cky) v(rdyx) v(rdyy)
 
 * one window per decision: the fired clock must rise within it and the other must stay low
 let half = v(vdd)[0] / 2
+let low = v(vdd)[0] / 10
+let high = v(vdd)[0] - low
 compose fires_x values 1 1 0 0 1
 let worst = 0
+let slowest_edge = 0
+let narrowest = 1
 let errors = 0
 let k = 0
 while k < 5
   let rise = k + 2
   let t_rdy = -1
   let t_ck = -1
+  let t_set = -1
+  let t_clear = -1
   meas tran t_rdy when v(rdya)=$&half rise=$&rise
   let t_end = t_rdy + 3e-9
   if fires_x[k] = 1
     meas tran t_ck when v(ckx)=$&half rise=1 td=$&t_rdy
+    meas tran t_10 when v(ckx)=$&low rise=1 td=$&t_rdy
+    meas tran t_90 when v(ckx)=$&high rise=1 td=$&t_rdy
     meas tran v_other max v(cky) from=$&t_rdy to=$&t_end
+    meas tran t_set when v(xsel.setx_n)=$&half fall=1 td=$&t_rdy
+    meas tran t_clear when v(xsel.setx_n)=$&half rise=1 td=$&t_set
+    meas tran v_set min v(xsel.setx_n) from=$&t_set to=$&t_clear
   else
     meas tran t_ck when v(cky)=$&half rise=1 td=$&t_rdy
+    meas tran t_10 when v(cky)=$&low rise=1 td=$&t_rdy
+    meas tran t_90 when v(cky)=$&high rise=1 td=$&t_rdy
     meas tran v_other max v(ckx) from=$&t_rdy to=$&t_end
+    meas tran t_set when v(xsel.sety_n)=$&half fall=1 td=$&t_rdy
+    meas tran t_clear when v(xsel.sety_n)=$&half rise=1 td=$&t_set
+    meas tran v_set min v(xsel.sety_n) from=$&t_set to=$&t_clear
   end
   let delay = t_ck - t_rdy
   if t_rdy < 0 | delay < 0 | delay > 3e-9 | v_other > half
     echo "decision $&rise: wrong or missing clock"
     let errors = errors + 1
   end
+  * a set pulse that does not reach the low rail is not counted as a pulse
+  if t_set < t_rdy | t_clear < t_set | v_set > low
+    echo "decision $&rise: set pulse missing or short of full swing"
+    let errors = errors + 1
+  end
   if delay > worst
     let worst = delay
+  end
+  if t_90 - t_10 > slowest_edge
+    let slowest_edge = t_90 - t_10
+  end
+  if t_clear - t_set < narrowest
+    let narrowest = t_clear - t_set
   end
   let k = k + 1
 end
@@ -78,7 +109,9 @@ end
 * no figure unless every decision fired its own slice once
 if errors = 0
   let selector_delay_ps = worst * 1e12
-  print selector_delay_ps
+  let ck_rise_ps = slowest_edge * 1e12
+  let set_pulse_ps = narrowest * 1e12
+  print selector_delay_ps ck_rise_ps set_pulse_ps
 end
 shell sh $ROOT/benches/cputime.sh
 .endc
