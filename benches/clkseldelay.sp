@@ -65,6 +65,8 @@ while k < 5
   let t_ck = -1
   let t_set = -1
   let t_clear = -1
+  let t_10 = -1
+  let t_90 = -1
   meas tran t_rdy when v(rdya)=$&half rise=$&rise
   let t_end = t_rdy + 3e-9
   if fires_x[k] = 1
@@ -85,8 +87,8 @@ while k < 5
     meas tran v_set min v(xsel.sety_n) from=$&t_set to=$&t_clear
   end
   let delay = t_ck - t_rdy
-  if t_rdy < 0 | delay < 0 | delay > 3e-9 | v_other > half
-    echo "decision $&rise: wrong or missing clock"
+  if t_rdy < 0 | delay < 0 | delay > 3e-9 | v_other > half | t_10 < t_rdy | t_90 < t_ck
+    echo "decision $&rise: wrong, missing or partial clock"
     let errors = errors + 1
   end
   * a set pulse that does not reach the low rail is not counted as a pulse
