@@ -1,11 +1,11 @@
 selector loop of four comparators and two clock selectors, normal mode then test mode on each slice
 
 .param vdd_val={vdd}
-.param tconv=25n
-.param ttrack=6.25n
+.param tconv=50n
+.param ttrack=12.5n
 .param tstart=0.3n
 .param tstop_norm=6n
-.param tstop_test=9n
+.param tstop_test=30n
 
 vdd vdd 0 {vdd_val}
 vss vss 0 0
@@ -36,7 +36,7 @@ xm2 vss d2 vss vss vss vdd vdd m2 sky130_fd_sc_hd__mux2_1
 xm3 vss d3 vss vss vss vdd vdd m3 sky130_fd_sc_hd__mux2_1
 xm4 vss d4 vss vss vss vdd vdd m4 sky130_fd_sc_hd__mux2_1
 
-* five conversions: normal, then test mode on slice 1, 2, 3 and 4
+* five conversions at 20 MS/s: normal, then test mode on slice 1, 2, 3 and 4
 * control signals come from logic buffers fed with 100 ps edges
 vclk clk_s 0 pulse(0 {vdd_val} 0 100p 100p {ttrack-100p} {tconv})
 vstart start_s 0 pulse(0 {vdd_val} {ttrack+tstart} 100p 100p {tconv-ttrack-tstart-100p} {tconv})
@@ -70,7 +70,7 @@ xgspb stop test vss vss vdd vdd stopb sky130_fd_sc_hd__and2_1
 + v(rdy1) v(rdy2) v(rdy3) v(rdy4) v(d1) v(d2) v(d3) v(d4)
 
 .control
-tran 20p 125n
+tran 20p 250n
 wrdata selector.txt v(clk) v(start) v(stop) v(stopb) v(startb) v(test) v(ts1) v(ts2) v(ts3) v(ts4) v(ck1) v(ck2) v(ck3) v(ck4) v(rdy1) v(rdy2) v(rdy3) v(rdy4) v(d1) v(d2) v(d3) v(d4)
 shell sh $ROOT/benches/cputime.sh
 .endc
