@@ -85,7 +85,8 @@ from schematic simulation unless a note says extracted.
 - **START pulse lost at the shortest selector delay.** Its width came from the adjustable
   delay chain. It now uses fixed L = 0.5 um inverters.
 - **Missed refire in test mode at ff.** The set pulse was about 60 ps wide and reached only
-  0.25 V. The three pulse-width stages are fixed at L = 0.35 um, so the pulse swings fully.
+  0.25 V. The pulse-width stages were given fixed lengths (now one at L = 0.15 um and two at
+  0.35 um), so the pulse swings fully.
 - **Local-interconnect spacing at the gate contacts (layout).** Vertical pads next to the
   diffusion contacts gave 584 spacing errors. The pads are horizontal and alternate between
   two heights.
@@ -95,6 +96,21 @@ from schematic simulation unless a note says extracted.
   to 596 ps.
 - **A changed decision fired 50 to 70 ps later than a repeated one (extracted).** The decision
   steering sat in another row from the set gate. It now sits beside it.
+- **Conversions unfinished at ss with the drawn cells.** The extracted selector took 596 ps at
+  tt and 802 ps at ss, and with the first drawn comparator six decisions took 16.5 ns of the
+  18.75 ns window at ss, while the analog loop needed only a third of the digital loop. The
+  delay chain was cut from four stages to two, the set gate now drives CK directly with CK as
+  its own latch node, and the CK driver was widened for the drawn comparator's load, which
+  gives 340 ps at tt and 443 ps at ss extracted.
+- **Extracted delay 30% above the schematic after the cut.** Even a short link carries about
+  1 fF, close to a minimum gate's load. The dx and set nfets, the lx pfets and cx2 were
+  widened.
+- **Start delay 85 ps longer than a selector delay.** spx crossed both rows on a 9 fF riser.
+  It was placed beside lx and its nfets widened, which gives 364 ps against 340 ps.
+- **Test-mode settle delay too short at ss after the cut.** It fell to 1.65 ns against the
+  1.8 ns that 1.5 times the analog loop needs. lset went from 0.35 to 0.45 um (1.95 ns).
+- **CK shorted to VSS in the redrawn layout.** A rail contact on metal1 sat under the output
+  strap of the CK fingers. The hold fingers now come first.
 
 ## Whole converter
 
