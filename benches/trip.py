@@ -1,7 +1,7 @@
 """Midscale trip point of each slice in test mode against the same comparator's offset.
 
 One ngspice session per slice bisects the DC input, one trial conversion per step, reading
-d1 from the D5 output at the end of the trial. The comparator's own offset is the
+d1 from the slice's own decision. The comparator's own offset is the
 differential input on its DAC's top plates at the instant it fires in the final trial, so
 it is the same instance with the same mismatch draw.
 """
@@ -26,8 +26,9 @@ WINDOW = Conversion(0.0, period=11.5e-9, high=6.25e-9)
 def slice_deck(slice_number, header, netlist, root):
     """One transient: the warm-up, then one trial conversion per bisection step.
 
-    The run pauses at the end of each trial, reads d1 from D5 and moves the DC input for the
-    next trial, as a tester stepping its source would.
+    The run pauses at the end of each trial and moves the DC input for the next one, as a
+    tester stepping its source would. d1 is read from the slice's OUTP where its RDY first
+    rises, because D5 holds the last finished code and a trial ends before DONE.
     """
     core = "xcore"
     trial = Conversion(0.0, period=WINDOW.period, high=WINDOW.high, test_slice=slice_number)
@@ -56,7 +57,7 @@ xcore {CORE_PINS} test ts1 ts2 ts3 ts4 lasar_core
 cdone done 0 10f
 
 .control
-save v(vdd_src) v(clk) v(d5) v({core}.ck1) v({core}.ck2) v({core}.ck3) v({core}.ck4) v({core}.topp{slice_number}) v({core}.topn{slice_number})
+save v(vdd_src) v(clk) v({core}.ck1) v({core}.ck2) v({core}.ck3) v({core}.ck4) v({core}.topp{slice_number}) v({core}.topn{slice_number}) v({core}.rdy{slice_number}) v({core}.outp{slice_number})
 let low = -{SPAN}
 let high = {SPAN}
 let errors = 0
@@ -84,7 +85,9 @@ while step < {STEPS}
   meas tran top_p find v({core}.topp{slice_number}) at=$&fire
   meas tran top_n find v({core}.topn{slice_number}) at=$&fire
   let offset = top_p - top_n
-  let decision = v(d5)[length(v(d5)) - 1]
+  meas tran ready when v({core}.rdy{slice_number})=$&half rise=1 td=$&begin
+  let settled = ready + 20p
+  meas tran decision find v({core}.outp{slice_number}) at=$&settled
   let middle = (low + high)/2
   echo "step $&step vin $&middle decision $&decision offset $&offset"
   if decision gt half
