@@ -85,7 +85,11 @@ while step < {STEPS}
   meas tran top_p find v({core}.topp{slice_number}) at=$&fire
   meas tran top_n find v({core}.topn{slice_number}) at=$&fire
   let offset = top_p - top_n
+  let ready = 0
   meas tran ready when v({core}.rdy{slice_number})=$&half rise=1 td=$&begin
+  if ready lt begin
+    let errors = errors + 1
+  end
   let settled = ready + 20p
   meas tran decision find v({core}.outp{slice_number}) at=$&settled
   let middle = (low + high)/2
