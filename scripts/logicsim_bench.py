@@ -103,9 +103,16 @@ def checks_of(slot, previous_code):
             for dac, changes in TABLE[n].items():
                 for weight, value in changes.items():
                     words[dac][weight] = d if value == "d" else value
-        # STOP (k4 in normal mode) may or may not be up at the d5 check
+        # STOP (k4 in normal mode) may or may not be up at the d5 check, and DONE, the code and
+        # in test mode STOP and STOPB may or may not have moved at the d6 check
         stop = DONT_CARE if (not test and n == 5) else int(not test and n == 6)
-        checks.append((EVENT_CHECK, n, values(1, stop, 0, 0, held)))
+        if n == 6:
+            unsettled = [DONT_CARE] * 6
+            stop = stop if not test else DONT_CARE
+            checks.append((EVENT_CHECK, n, values(1, stop, DONT_CARE if test else 0, DONT_CARE,
+                                                  unsettled)))
+        else:
+            checks.append((EVENT_CHECK, n, values(1, stop, 0, 0, held)))
 
     finished = slot["decisions"] == 6
     final = decided if finished else held
@@ -268,7 +275,9 @@ foreach name {other_outputs}
   end
 end
 
-* code at the rising edge of DONE
+* code at the rising edge of DONE, DONE after the RDY of d6, and the code's lead over DONE
+let done_delay = 0
+let code_lead = 1
 let j = 0
 while j lt length(slot_code)
   let code = slot_code[j]
@@ -277,6 +286,11 @@ while j lt length(slot_code)
     let last = floor(((j + 1) * slot - 0.5n) / grid)
     let times = time[first,last]
     let done_rise = vecmin(times + 1 * (v(done)[first,last] lt vth))
+    if done_rise gt (j + 1) * slot
+      let table_errors = table_errors + 1
+      echo "DONE never rose in conversion $&j"
+      let done_rise = (j + 1) * slot - 1n
+    end
     let k = floor(done_rise / grid + 1.5)
     let got = 32 * (v(q5)[k] gt vth) + 16 * (v(q4)[k] gt vth) + 8 * (v(q3)[k] gt vth)
     let got = got + 4 * (v(q2)[k] gt vth) + 2 * (v(q1)[k] gt vth) + (v(q0)[k] gt vth)
@@ -284,19 +298,36 @@ while j lt length(slot_code)
       let table_errors = table_errors + 1
       echo "code at DONE is $&got in conversion $&j"
     end
+    let r = vecmax(check_rise * (check_slot eq j) * (check_bit eq 6) * (check_kind eq 2))
+    if done_rise - time[r] gt done_delay
+      let done_delay = done_rise - time[r]
+    end
+    let until = floor(done_rise / grid)
+    let times = time[r,until]
+    foreach name {code_outputs}
+      let level = v($name)[r,until] gt vth
+      let changed = vecmax(times * (level ne (v($name)[k] gt vth)))
+      if (changed gt 0) * (done_rise - changed - grid lt code_lead)
+        let code_lead = done_rise - changed - grid
+      end
+    end
   end
   let j = j + 1
 end
+if code_lead ge 1
+  let table_errors = table_errors + 1
+  echo "no code output changed before DONE in any conversion"
+end
 
-* pointer margins at the enable nodes, which are active low
+* pointer margins at the enable nodes
 * normal mode: bit n's enable against the fall of the same pair's RDY of bit n-2, and
 * its release against that pair's next RDY; test mode: the step after each RDY fall
-let enable1 = v(xdut.en1_n)
-let enable2 = v(xdut.en2_n)
-let enable3 = v(xdut.en3_n)
-let enable4 = v(xdut.en4_n)
-let enable5 = v(xdut.en5_n)
-let enable6 = v(xdut.en6_n)
+let enable1 = v(xdut.en1)
+let enable2 = v(xdut.en2)
+let enable3 = v(xdut.en3)
+let enable4 = v(xdut.en4)
+let enable5 = v(xdut.en5)
+let enable6 = v(xdut.en6)
 let enable_margin = 1
 let enable_lead = 1
 let disable_margin = 1
@@ -318,7 +349,7 @@ while i lt count
     if in_test * (n lt 6)
       let m = n + 1
       let level = enable$&m
-      let up = vecmin(times + 1 * (level[r,last] gt vth))
+      let up = vecmin(times + 1 * (level[r,last] lt vth))
       if up - ready_fall lt step_margin
         let step_margin = up - ready_fall
       end
@@ -326,9 +357,9 @@ while i lt count
     if (1 - in_test) * (n + 2 le decisions)
       let m = n + 2
       let level = enable$&m
-      let up = vecmin(times + 1 * (level[r,last] gt vth))
+      let up = vecmin(times + 1 * (level[r,last] lt vth))
       let level = enable$&n
-      let down = vecmin(times + 1 * (level[r,last] lt vth))
+      let down = vecmin(times + 1 * (level[r,last] gt vth))
       let next_rise = time[check_rise[i + 2]]
       if up - ready_fall lt enable_margin
         let enable_margin = up - ready_fall
@@ -366,6 +397,8 @@ let enable_lead_ps = enable_lead * 1e12
 let disable_margin_ps = disable_margin * 1e12
 let step_margin_ps = step_margin * 1e12
 let start_delay_ps = start_delay * 1e12
+let done_delay_ps = done_delay * 1e12
+let code_lead_ps = code_lead * 1e12
 let table_errors = table_errors + dac_glitches
 echo "slowest DAC bit in normal mode: $slowest, after the RDY edge at $&slowest_rise s"
 echo "table_errors = $&table_errors"
@@ -377,7 +410,9 @@ echo "enable_lead_ps = $&enable_lead_ps"
 echo "disable_margin_ps = $&disable_margin_ps"
 echo "step_margin_ps = $&step_margin_ps"
 echo "start_delay_ps = $&start_delay_ps"
-rusage totalcputime
+echo "done_delay_ps = $&done_delay_ps"
+echo "code_lead_ps = $&code_lead_ps"
+shell sh $ROOT/benches/cputime.sh
 .endc
 .end"""
 
@@ -429,9 +464,12 @@ its next decision."""
         out.append(f"R{node} {node}_source {node} 50")
     out.append("")
     out.append("* comparators: OUTP and OUTN settle t_lead ahead of RDY and hold through precharge")
+    out.append("* Each comes through the resistance of a 3/1.5 um output inverter and carries the core's")
+    out.append("* 12 fF of wire.")
     for node, wave in sources[5:]:
         out.append(f"V{node} {node}_source 0 {wave.text()}")
-        out.append(f"R{node} {node}_source {node} 50")
+        out.append(f"R{node} {node}_source {node} 1.5k")
+        out.append(f"C{node} {node} 0 12f")
     out.append("")
 
     ports = ["vdd", "0", "clk"] + [f"d{s}" for s in DACS] + [f"n{s}" for s in DACS]
@@ -452,7 +490,7 @@ its next decision."""
     out.append("")
 
     saved = ["vdd", "clk"] + [f"rdy{s}" for s in DACS] + DAC_NAMES + CODE_NAMES + STATUS_NAMES
-    saved += [f"xdut.en{n}_n" for n in WEIGHTS]
+    saved += [f"xdut.en{n}" for n in WEIGHTS]
     out.append(".save " + " ".join(f"v({node})" for node in saved))
     out.append(f".tran {GRID * 1e12:g}p {len(slots) * SLOT * 1e9:g}n 0 1n")
     out.append("")
@@ -482,7 +520,8 @@ its next decision."""
     body += [compose(f"expect_{name}", expected[name]) for name in outputs]
     control = CONTROL.format(saved=" ".join(f"v({node})" for node in saved),
                              dac_outputs=" ".join(DAC_NAMES),
-                             other_outputs=" ".join(CODE_NAMES + STATUS_NAMES))
+                             other_outputs=" ".join(CODE_NAMES + STATUS_NAMES),
+                             code_outputs=" ".join(CODE_NAMES))
     control = control.replace("let vth", "\n".join(body) + "\nlet vth", 1)
     out.extend(control.splitlines())
     return "\n".join(out) + "\n"
