@@ -427,11 +427,10 @@ def deck():
 t_fast is one selector delay plus the comparator's decision at a full-scale input and t_slow
 the same at 1 LSB. The RDY width, the lead of OUTP and OUTN over RDY and the test-mode refire
 come from the selector and rdymargin benches.
-A DAC bit is checked t_check after its RDY. That should be 0.7 times the shortest digital loop
-less the settling of the MSB step, both from the whole core's settle bench, which has not run
-with this logic yet, so the specification's RDY-to-DAC budgets stand in. In test mode the
-slice refires a settle delay after its RDY falls, and the same rule over that loop (settle
-delay from the selector bench, MSB step from the dacstep bench) gives t_check_test.
+A DAC bit is checked t_check after its RDY, the specification's RDY-to-DAC budget. In test
+mode the slice refires a settle delay after its RDY falls, and 0.7 times that loop less the
+settling of the MSB step gives t_check_test (settle delay from the selector bench, MSB step
+from the dacstep bench).
 One conversion holds every RDY t_late longer, so that the pair's previous RDY falls close to
 its next decision."""
     out.extend("* " + line for line in comment.splitlines())
