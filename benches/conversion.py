@@ -207,7 +207,7 @@ def deck(title, conversions, top="lasar_core", saves=(), wrdata=None, code_error
 def firing_saves(prefix):
     nodes = [f"{prefix}.ck{k}" for k in range(1, 5)] + [f"{prefix}.rdy{k}" for k in range(1, 5)]
     nodes.append(f"{prefix}.start")
-    nodes += [f"{prefix}.xlogic.en{n}_n" for n in range(1, 7)]
+    nodes += [f"{prefix}.xlogic.en{n}" for n in range(1, 7)]
     nodes += [f"{prefix}.top{side}{k}" for k in range(1, 5) for side in "pn"]
     nodes += [f"{prefix}.b{k}_{bit}" for k in range(1, 5) for bit in range(6)]
     return [f"v({node})" for node in nodes]

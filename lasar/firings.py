@@ -181,12 +181,12 @@ def pointer_margins(table, conversions, rdys, enables, half):
 
     In look-ahead mode the stage of bit n may be enabled only after the RDY of the same
     pair's decision n-2 has fallen; in test mode bit n+1 only after the RDY of bit n has
-    fallen. The enables are active low.
+    fallen.
     """
     time = vector(table, "time")
     rises = {k: crossings(time, vector(table, rdys.format(slice=k)), half, True) for k in SLICES}
     falls = {k: crossings(time, vector(table, rdys.format(slice=k)), half, False) for k in SLICES}
-    enabled = {n: crossings(time, vector(table, enables.format(bit=n)), half, False)
+    enabled = {n: crossings(time, vector(table, enables.format(bit=n)), half, True)
                for n in range(1, 7)}
     normal, test = [], []
     for (begin, end), test_slice, firings, _ in conversions:
@@ -208,7 +208,7 @@ def pointer_margins(table, conversions, rdys, enables, half):
 def analyse(table, dac_bits="xcore.b{slice}_{bit}", tops="xcore.top{side}{slice}",
             clocks="xcore.ck{slice}", gates=("xcore.xsampler.gatep", "xcore.xsampler.gaten"),
             rdys="xcore.rdy{slice}", start_node="xcore.start",
-            enables="xcore.xlogic.en{bit}_n", skip=0):
+            enables="xcore.xlogic.en{bit}", skip=0):
     """Firing order of every conversion, and the worst residue error at a firing.
 
     A residue is read where its CK starts to rise (10% of the supply), before the
@@ -314,7 +314,7 @@ def main(argv=None):
                          tops=prefix + ".top{side}{slice}", clocks=prefix + ".ck{slice}",
                          gates=(prefix + ".xsampler.gatep", prefix + ".xsampler.gaten"),
                          rdys=prefix + ".rdy{slice}", start_node=prefix + ".start",
-                         enables=prefix + ".xlogic.en{bit}_n", skip=args.skip)
+                         enables=prefix + ".xlogic.en{bit}", skip=args.skip)
     except WaveformError as error:
         print(f"firings: {error}", file=sys.stderr)
         return 2

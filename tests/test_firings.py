@@ -180,13 +180,13 @@ def test_no_loops_without_ready():
 
 
 def with_enables(table, leads):
-    """Active-low enables for bits 3 to 6, each falling a lead after its pair's RDY fell."""
+    """Enables for bits 3 to 6, each rising a lead after its pair's RDY fell."""
     time = table["time"]
     falls = [8e-9 + 1.5e-9 * j + 0.4e-9 + 0.6e-9 for j in range(6)]
     for n in (1, 2):
-        table[f"xcore.xlogic.en{n}_n"] = np.where(time > 7e-9, 0.0, VDD)
+        table[f"xcore.xlogic.en{n}"] = np.where(time > 7e-9, VDD, 0.0)
     for n, lead in zip(range(3, 7), leads):
-        table[f"xcore.xlogic.en{n}_n"] = np.where(time > falls[n - 3] + lead, 0.0, VDD)
+        table[f"xcore.xlogic.en{n}"] = np.where(time > falls[n - 3] + lead, VDD, 0.0)
     return table
 
 
@@ -202,7 +202,7 @@ def test_enable_margin_is_the_smallest_lead():
 
 def test_missing_enable_fails():
     table = with_enables(one_conversion(), [0.3e-9] * 4)
-    table["xcore.xlogic.en5_n"] = np.full_like(table["time"], VDD)
+    table["xcore.xlogic.en5"] = np.zeros_like(table["time"])
     with pytest.raises(firings.WaveformError, match="en5"):
         firings.analyse(table)
 
@@ -214,10 +214,10 @@ def test_step_margin_in_test_mode():
     for k in firings.SLICES:
         table[f"ts{k}"] = np.full_like(time, VDD if k == 2 else 0.0)
     falls = [8e-9 + 1.5e-9 * j + 1.0e-9 for j in range(6)]
-    table["xcore.xlogic.en1_n"] = np.where(time > 7e-9, 0.0, VDD)
+    table["xcore.xlogic.en1"] = np.where(time > 7e-9, VDD, 0.0)
     for n in range(2, 7):
         lead = 0.08e-9 if n == 4 else 0.25e-9
-        table[f"xcore.xlogic.en{n}_n"] = np.where(time > falls[n - 2] + lead, 0.0, VDD)
+        table[f"xcore.xlogic.en{n}"] = np.where(time > falls[n - 2] + lead, VDD, 0.0)
     result = firings.analyse(table)
     assert result["step_margin_ps"] == pytest.approx(80, abs=3)
     assert result["enable_margin_ps"] is None
