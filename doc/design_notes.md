@@ -34,7 +34,7 @@ from schematic simulation unless a note says extracted.
   parameter check at -40 C, which is fatal. clkdlybuf4s50_1 is used for the START delay
   and for DONE.
 - **test_ctrl could capture d6 late.** DONE (K6) and d6 changed on the same clock edge. DONE
-  now passes a delay cell.
+  then passed a delay cell (superseded by the code clock below).
 - **Analog loop longer than the digital loop.** RDY reached a DAC bit through a pulse
   generator, an OR of the four RDYs and flops clocked from it, 1.0 ns at tt and 1.4 ns at ss.
   sar_logic was rebuilt with the pointer bypassed. Each DAC bit is one set/reset stage written
@@ -54,6 +54,28 @@ from schematic simulation unless a note says extracted.
   an o21a that rises ahead of START.
 - **Look-ahead trial enable late when RDY falls late.** An and-or gate after the enable
   delayed the trial writes to 360 ps. It is now an inverting gate into an o21a.
+- **1,320 MOSFETs in kit cells.** The bypassed logic in sky130_fd_sc_hd took 111 cells, so
+  the core would have held about 2,130 MOSFETs and cost about 28 s of CPU per conversion.
+  sar_logic was rewritten in hand-sized transistors (746, one delay cell kept): a five-flop
+  thermometer pointer, one set/reset stage per DAC bit with shared feedback where both DACs
+  of a pair take the same writes, and six code flops.
+- **DONE 1.5 ns after the last decision.** DONE waited for the pair-B flag, which steps when
+  d6's RDY falls, and a delay cell. At ss the conversions then never showed DONE inside the
+  window. The code flops and the DONE flop now share a clock that rises with d6's RDY and
+  ends when DONE rises, which gives DONE about 0.5 ns after d6's RDY at tt.
+- **Latches that could not be written at ss.** With 1 um keepers a code flop's slave held at
+  0.6 V at -40 C, because the pfet path writing a one is weaker than the keeper's nfet. The
+  slaves have clocked feedback, and the pulse-clocked masters have no keeper.
+- **Trial bit held past its clear.** DAC3's weight-3 trial is set while d2's RDY is high and
+  cleared by d3, whose RDY rose before d2's fell. The four trial stages take the clear in
+  their output gate, so a clear wins.
+- **Code captured at the end of d4 at ss.** The ready signal of the decision gates fell after
+  the pointer had opened the bit-6 window. The pointer clocks, the set path's ready and the
+  code clock now come from the same pair NOR.
+- **Q0 lost after DONE.** Q0's input falls with d6's RDY, two gates before the code clock
+  fell. The code clock now ends when DONE rises.
+- **RDY to DAC bit of 435 ps with a realistic RDY drive.** Cell-like sizing cost about 80 ps
+  per level. The gates are skewed toward their critical edge, which gives 320 ps.
 
 ## Comparator
 
