@@ -6,7 +6,7 @@ proc area {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc hwire {layer y x1 x2 {half 0.19}} {
+proc hwire {layer y x1 x2 {half 0.14}} {
     area $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
 }
 
@@ -14,21 +14,48 @@ proc vwire {layer x y1 y2 {half 0.115}} {
     area $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
+# vias for vertical m1 and m3 and horizontal m2, with the long enclosures along each wire
 proc via1 {x y} {
-    box [expr {$x - 0.13}]um [expr {$y - 0.13}]um [expr {$x + 0.13}]um [expr {$y + 0.13}]um
-    sky130::via1_draw
+    area via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    area metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    area metal2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+}
+
+# on a gate pad both enclosures run along the pad
+proc padvia {x y} {
+    area via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    area metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    area metal2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
 }
 
 proc via2 {x y} {
-    box [expr {$x - 0.14}]um [expr {$y - 0.14}]um [expr {$x + 0.14}]um [expr {$y + 0.14}]um
-    sky130::via2_draw
+    area via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    area metal2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
+    area metal3 [expr {$x - 0.165}] [expr {$y - 0.19}] [expr {$x + 0.165}] [expr {$y + 0.19}]
 }
 
-proc place {name type w l nf x y contacts {orient {}}} {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
-        w $w l $l nf $nf guard 0 {*}$contacts]
-    getcell $cell {*}$orient child 0 0 parent ${x}um ${y}um
-    identify $name
+proc via3 {x y} {
+    box [expr {$x - 0.16}]um [expr {$y - 0.16}]um [expr {$x + 0.16}]um [expr {$y + 0.16}]um
+    sky130::via3_draw
+}
+
+proc via12 {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+proc bridge {y x1 x2} {
+    area metal1 [expr {$x1 - 0.115}] [expr {$y - 0.18}] [expr {$x2 + 0.115}] [expr {$y + 0.18}]
+}
+
+proc mid {pair} {
+    expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}
+}
+
+proc pin {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name FreeSans 0.2 0 0 0 c $layer
+    port make
 }
 
 # tap strip with its m1 rail
@@ -40,375 +67,396 @@ proc tap {diff contact x1 y1 x2 y2} {
     area metal1 $x1 $y1 $x2 $y2
 }
 
-proc pin {name layer x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name FreeSans 0.2 0 0 0 c $layer
-    port make
+proc place {name type w l nf x y contacts {orient {}}} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
+        w $w l $l nf $nf guard 0 {*}$contacts]
+    getcell $cell {*}$orient child 0 0 parent ${x}um ${y}um
+    identify $name
 }
 
-# rows and channels, N diffusion bottoms at y = 0
-# Gate via stacks sit at the CK track height, except under the CK track itself.
-set ptop 4.9
-set ck 2.4
-proc stacky {x} {
-    expr {abs($x) < 4.5 ? 2.95 : 2.4}
-}
-for {set k 0} {$k < 6} {incr k} {
-    lappend track(A) [expr {-0.55 - 0.75 * $k}]
-    lappend track(C) [expr {$ptop + 0.55 + 0.75 * $k}]
-}
-set vssrail [list [expr {[lindex $track(A) end] - 0.95}] [expr {[lindex $track(A) end] - 0.45}]]
-set vddrail [list [expr {[lindex $track(C) end] + 0.45}] [expr {[lindex $track(C) end] + 0.95}]]
-
-# main rows, mirrored about x = 0: name, w, l, x, left and right diffusion nets, gate net
-set nrow {
-    xdn_n1 1.26 0.15 -12.5 dnn dn1 OUTN
-    xdn_n2 1.26 0.15 -11.5 dn1 dn2 xnl
-    xdn_n3 1.26 0.15 -10.5 dn2 VSS xph
-    xxph_n 0.84 0.15 -9.5 xph VSS xpl
-    xon_n 1 0.15 -8.5 OUTN VSS lp
-    xlp_n2 0.84 0.15 -7.5 lp lps ln
-    xlp_n1 0.84 0.15 -6.5 lps VSS xp
-    xxpl_n 1.68 0.15 -5.5 VSS xpl xp
-    xtail_0 2 0.15 -3.5 VSS tail CK
-    xtail_1 2 0.15 -2.5 tail VSS CK
-    xlat_np2 2 0.15 -1.5 dp xp xn
-    xlat_np1 2 0.15 -0.5 dp xp xn
-    xlat_nn1 2 0.15 0.5 xn dn xp
-    xlat_nn2 2 0.15 1.5 xn dn xp
-    xtail_2 2 0.15 2.5 VSS tail CK
-    xtail_3 2 0.15 3.5 tail VSS CK
-    xxnl_n 1.68 0.15 5.5 xnl VSS xn
-    xln_n1 0.84 0.15 6.5 VSS lns xn
-    xln_n2 0.84 0.15 7.5 lns ln lp
-    xop_n 1 0.15 8.5 VSS OUTP ln
-    xxnh_n 0.84 0.15 9.5 VSS xnh xnl
-    xup_n3 1.26 0.15 10.5 VSS up2 xnh
-    xup_n2 1.26 0.15 11.5 up2 up1 xpl
-    xup_n1 1.26 0.15 12.5 up1 upn OUTP
-    xrd_n1 1.5 0.15 13.5 rd rds upn
-    xrd_n2 1.5 0.15 14.5 rds VSS dnn
-    xdl1_n 0.42 0.25 15.55 rdd VSS rd
-    xdl2_n 0.75 0.15 16.6 VSS RDY rdd
-}
-set prow {
-    xdn_p1 0.84 0.15 -12.5 dnn VDD OUTN
-    xdn_p2 0.84 0.15 -11.5 VDD dnn xnl
-    xdn_p3 0.84 0.15 -10.5 dnn VDD xph
-    xxph_p 0.84 0.15 -9.5 xph VDD xpl
-    xon_p 2 0.15 -8.5 OUTN VDD lp
-    xlp_p2 0.42 0.15 -7.5 VDD lp ln
-    xlp_p1 1.26 0.15 -6.5 lp VDD xp
-    xxpl_p 0.84 0.15 -5.5 VDD xpl xp
-    xpre_tail_0 2 0.15 -4.5 VDD tail CK
-    xpre_dp 1.5 0.15 -3.5 VDD dp CK
-    xpre_xp 0.5 0.15 -2.5 VDD xp CK
-    xlat_pp2 0.5 0.15 -1.5 VDD xp xn
-    xlat_pp1 0.5 0.15 -0.5 VDD xp xn
-    xlat_pn1 0.5 0.15 0.5 xn VDD xp
-    xlat_pn2 0.5 0.15 1.5 xn VDD xp
-    xpre_xn 0.5 0.15 2.5 xn VDD CK
-    xpre_dn 1.5 0.15 3.5 dn VDD CK
-    xpre_tail_1 2 0.15 4.5 tail VDD CK
-    xxnl_p 0.84 0.15 5.5 xnl VDD xn
-    xln_p1 1.26 0.15 6.5 VDD ln xn
-    xln_p2 0.42 0.15 7.5 ln VDD lp
-    xop_p 2 0.15 8.5 VDD OUTP ln
-    xxnh_p 0.84 0.15 9.5 VDD xnh xnl
-    xup_p3 0.84 0.15 10.5 VDD upn xnh
-    xup_p2 0.84 0.15 11.5 upn VDD xpl
-    xup_p1 0.84 0.15 12.5 VDD upn OUTP
-    xrd_p1 1.26 0.15 13.5 VDD rd upn
-    xrd_p2 1.26 0.15 14.5 rd VDD dnn
-    xdl1_p 0.84 0.25 15.55 rdd VDD rd
-    xdl2_p 1.5 0.15 16.6 VDD RDY rdd
-}
-
-# track of each net in channels A and C
-# xp and xn share an A track on their own sides and cross over in C near the centre. The tail
-# is split in C into two pieces at the sides, because a tail track through that crossing coupled
-# the tail edge into one side only.
-array set use {
-    A,dn 0 A,dn1 0 A,dp 0 A,ln 0 A,lp 0 A,rd 0 A,RDY 0 A,up1 0 A,xnh 0 A,xph 0 A,OUTN 1 A,OUTP 1
-    A,rdd 1 A,rds 1 A,xn 1 A,xp 1 A,dn2 2 A,lns 2 A,lps 2 A,tail 2 A,up2 2 A,upn 2 A,dnn 3 A,xnl 4
-    A,xpl 5
-    C,dn 0 C,dp 0 C,rd 0 C,RDY 0 C,tail 0 C,xnh 0 C,xph 0 C,OUTN 1 C,OUTP 1 C,rdd 1
-    C,xp 1 C,dnn 2 C,upn 2 C,xn 2 C,xnl 2 C,xpl 2
-}
-
-# m3 columns: net, x and the levels that each one joins
-# Every gate except CK is reached from its column through a via stack at the stack row (B).
-set columns {
-    dp -3.5 {Q A C}
-    dn 3.5 {Q A C}
-    tail -4.5 {Q A C}
-    tail 4.5 {Q A C}
-    xp -6.5 {A B}
-    xp -5.5 {A B}
-    xp -2.5 {A C}
-    xp 0.5 {B C}
-    xp 1.5 {B C}
-    xn 6.5 {A B}
-    xn 5.5 {A B}
-    xn 2.5 {A C}
-    xn -0.5 {B C}
-    xn -1.5 {B C}
-    lp -8.5 {A B C}
-    lp 7.5 {B C}
-    ln 8.5 {A B C}
-    ln -7.5 {B C}
-    OUTN -12.5 {A B C}
-    OUTP 12.5 {A B C}
-    xph -10.5 {A B C}
-    xnh 10.5 {A B C}
-    xpl -9.5 {A B C}
-    xpl 11.5 {A B}
-    xnl 9.5 {A B C}
-    xnl -11.5 {A B}
-    dnn -13.3 {A C}
-    dnn 14.5 {A B}
-    upn 13.5 {A B C}
-    rd 15.55 {A B C}
-    rdd 16.6 {A B C}
-    RDY 17.4 {A C}
-}
-
-# lp and ln cross the cell in C as a twisted pair on tracks 3 and 4, lp on 3 left of the centre.
-set twist 3
-# xp's C stubs and columns run on as dead ends to the height of xn's track, so both see the same metal.
-set deadend(xp) [lindex $track(C) $use(C,xn)]
-
-proc trackof {ch net x} {
-    global track use twist
-    if {$ch eq "C" && ($net eq "lp" || $net eq "ln")} {
-        return [lindex $track(C) [expr {$twist + (($net eq "lp") == ($x > 0))}]]
+# single-finger devices with their gate pads facing a channel, so every pad of a row is at one
+# height and the diffusions hang away from the channel by their own widths
+# side: n_up (nfet, pad above), n_down, p_up, p_down; edge: the diffusion edge at the pad
+proc device {name side w l x edge} {
+    global pad
+    switch $side {
+        n_up {place $name nfet $w $l 1 $x [expr {$edge - $w / 2.0 + 0.155}] {topc 1 botc 0}; set y [expr {$edge + 0.275}]}
+        n_down {place $name nfet $w $l 1 $x [expr {$edge + $w / 2.0 - 0.155}] {topc 0 botc 1}; set y [expr {$edge - 0.275}]}
+        p_up {place $name pfet $w $l 1 $x [expr {$edge - $w / 2.0 + 0.18}] {topc 1 botc 0}; set y [expr {$edge + 0.32}]}
+        p_down {place $name pfet $w $l 1 $x [expr {$edge + $w / 2.0 - 0.18}] {topc 0 botc 1}; set y [expr {$edge - 0.32}]}
     }
-    return [lindex $track($ch) $use($ch,$net)]
+    set pad($x,$side) $y
 }
 
-proc piece {ch y net x} {
-    if {$ch eq "C" && $net eq "tail"} {
-        return "$y,$net,[expr {$x > 0}]"
-    }
-    return "$y,$net"
-}
-
-# place the rows and collect the terminals
-foreach {name w l x left right gate} $nrow {
-    place $name nfet $w $l 1 $x [expr {0.5 * $w + 0.155}] {topc 1 botc 0}
-    set dx [expr {$l / 2 + 0.145}]
-    lappend pins(A) [list $left [expr {$x - $dx}] 0] [list $right [expr {$x + $dx}] 0]
-    set gtop($x) [expr {$w + 0.275}]
-    lappend pins(B) [list $gate $x]
-}
-foreach {name w l x left right gate} $prow {
-    place $name pfet $w $l 1 $x [expr {$ptop - 0.5 * $w - 0.18}] {topc 0 botc 1}
-    set dx [expr {$l / 2 + 0.145}]
-    lappend pins(C) [list $left [expr {$x - $dx}] $ptop] [list $right [expr {$x + $dx}] $ptop]
-    set gbot($x) [expr {$ptop - $w - 0.32}]
-    if {![info exists gtop($x)]} {
-        lappend pins(B) [list $gate $x]
-    }
-}
-
-# diffusion stubs down to channel A and up to channel C, supplies straight to their rails
-foreach {ch rail} [list A [lindex $vssrail 1] C [lindex $vddrail 0]] {
-    foreach pin $pins($ch) {
-        lassign $pin net x y
-        if {$net eq "VSS" || $net eq "VDD"} {
-            vwire metal1 $x $y $rail
-        } else {
-            set ty [trackof $ch $net $x]
-            set end [expr {$ty + ($ch eq "A" ? -0.13 : 0.13)}]
-            if {$ch eq "C" && [info exists deadend($net)]} {
-                set end [expr {$deadend($net) + 0.13}]
-            }
-            vwire metal1 $x $y $end
-            via1 $x $ty
-            lappend span([piece $ch $ty $net $x]) $x
-        }
-    }
-}
-
-# gate lines between the rows, CK on its own track
-foreach x [lsort -real -unique [concat [array names gtop] [array names gbot]]] {
-    set y1 [expr {[info exists gtop($x)] ? $gtop($x) : $ck}]
-    vwire metal1 $x $y1 $gbot($x)
-}
-foreach pin $pins(B) {
-    lassign $pin net x
-    if {$net eq "CK"} {
-        via1 $x $ck
-        lappend ckspan $x
+# gate poly bar along the contacted side of a multi-finger device, so one pad reaches every finger
+proc bar {x y half dir} {
+    if {$dir > 0} {
+        area poly [expr {$x - $half}] [expr {$y + 1.11}] [expr {$x + $half}] [expr {$y + 1.44}]
     } else {
-        via1 $x [stacky $x]
+        area poly [expr {$x - $half}] [expr {$y - 1.44}] [expr {$x + $half}] [expr {$y - 1.11}]
     }
 }
-hwire metal2 $ck [tcl::mathfunc::min {*}$ckspan] [tcl::mathfunc::max {*}$ckspan]
 
-# input cross-quad: A devices on INP and dp, B devices on INN and dn, two fingers each
-# Rows are offset by a shift so that drain stubs of the two rows never share a column.
-set pitch 2.3
-set shift 0.5
-set base [lindex $vssrail 0]
-set ytop [expr {$base - 3.035}]
-set ybot [expr {$base - 9.455}]
-set qtrack(hi) [expr {$base - 5.2}]
-set qtrack(dp) [expr {$base - 5.9}]
-set qtrack(dn) [expr {$base - 6.6}]
-set qtrack(lo) [expr {$base - 7.3}]
-set gtrack(top) [list [expr {$base - 0.95}] [expr {$base - 0.4}]]
-set gtrack(bot) [list [expr {$base - 11.55}] [expr {$base - 12.1}]]
-set qrail [list [expr {$base - 12.95}] [expr {$base - 12.45}]]
-set quad {
-    top -1.5 dummy VSS VSS
-    top -0.5 xin_p1 INP dp
-    top 0.5 xin_n1 INN dn
-    top 1.5 dummy VSS VSS
-    bot -1.5 dummy VSS VSS
-    bot -0.5 xin_n2 INN dn
-    bot 0.5 xin_p2 INP dp
-    bot 1.5 dummy VSS VSS
-}
+# heights: quad rows, then rows N1 and P1 around their channel, then rows P2 and N2 around theirs
+set quad(bot) 0
+set quad(top) 2.9
+set gtrack(hi) -1.275
+set gtrack(lo) -1.8
+set gtrack(top) 4.175
+set rail(vss0) {-2.75 -2.25}
+set rail(vss1) {4.75 5.25}
+set n1 8.4
+set p1 [expr {$n1 + 1.6}]
+set ch1(a) [expr {$n1 + 0.45}]
+set ch1(b) [expr {$n1 + 0.89}]
+set rail(vdd) [list [expr {$p1 + 5.5}] [expr {$p1 + 6.0}]]
+set p2 [expr {[lindex $rail(vdd) 1] + 6.3}]
+set n2 [expr {$p2 + 3.86}]
+set rail(vss2) [list [expr {$n2 + 4.08}] [expr {$n2 + 4.58}]]
 set k 0
-foreach {row slot name gate drain} $quad {
-    if {$row eq "top"} {
-        set x [expr {$slot * $pitch + $shift}]
-        place q$k nfet 3 0.5 2 $x $ytop {topc 1 botc 0}
-        set edge [expr {$ytop - 1.655}]
-        set pad [expr {$ytop + 1.62}]
-        set dir -1
-        set source hi
-        set rail [lindex $vssrail 0]
-    } else {
-        set x [expr {$slot * $pitch - $shift}]
-        place q$k nfet 3 0.5 2 $x $ybot {topc 1 botc 0} v
-        set edge [expr {$ybot + 1.655}]
-        set pad [expr {$ybot - 1.62}]
-        set dir 1
-        set source lo
-        set rail [lindex $qrail 1]
-    }
-    hwire metal1 $pad [expr {$x - 0.625}] [expr {$x + 0.625}] 0.115
-    if {$name eq "dummy"} {
-        set out [expr {$x + ($slot < 0 ? -1.2 : 1.2)}]
-        set bar [expr {$edge + $dir * 0.115}]
-        hwire metal1 $bar [expr {$x - 0.905}] [expr {$x + 0.905}] 0.115
-        hwire metal1 $bar $x $out 0.115
-        hwire metal1 $pad $x $out 0.115
-        vwire metal1 $out $bar $rail
-    } else {
-        foreach dx {-0.79 0.79} {
-            vwire metal1 [expr {$x + $dx}] $edge [expr {$qtrack($source) - $dir * 0.13}]
-            via1 [expr {$x + $dx}] $qtrack($source)
-            lappend qspan($source) [expr {$x + $dx}]
-        }
-        vwire metal1 $x $edge [expr {$qtrack($drain) - $dir * 0.13}]
-        via1 $x $qtrack($drain)
-        set gy [lindex $gtrack($row) [expr {$gate eq ($row eq "top" ? "INP" : "INN") ? 0 : 1}]]
-        vwire metal1 $x $pad [expr {$gy + $dir * 0.13}]
-        via1 $x $gy
-        lappend gspan($gate) [list $x $gy]
-    }
+foreach net {OUTN xph upn xnh OUTP xpl xnl} {
+    set chtrack($net) [expr {$p2 + 0.45 + 0.5 * $k}]
     incr k
 }
+set chtrack(dnn) $chtrack(upn)
+set xl -7.5
+set xr 7.5
 
-# quad tracks: dp and dn run the same length
-foreach source {hi lo} {
-    hwire metal2 $qtrack($source) [tcl::mathfunc::min -4.5 {*}$qspan($source)] [tcl::mathfunc::max 4.5 {*}$qspan($source)]
-}
-hwire metal2 $qtrack(dp) -3.5 3.5
-hwire metal2 $qtrack(dn) -3.5 3.5
-
-# input columns at the quad sides
-foreach {net x} {INP -5.5 INN 5.5} {
-    set ys {}
-    foreach pin $gspan($net) {
-        lassign $pin gx gy
-        hwire metal2 $gy $gx $x
-        via2 $x $gy
-        lappend ys $gy
+# input cross-quad
+# A devices (INP, dp) and B devices (INN, dn) of 6 fingers each, left devices unflipped and right
+# ones flipped, so INP and INN are mirror images. Each row is contacted on its outer side.
+foreach {level y dir left right} [list bot $quad(bot) -1 xin_n2 xin_p2 top $quad(top) 1 xin_p1 xin_n1] {
+    place $left nfet 2 0.25 6 -2.05 $y {topc 1 botc 1}
+    place $right nfet 2 0.25 6 2.05 $y {topc 1 botc 1} h
+    place ${level}_dummy_l nfet 2 0.25 2 -4.95 $y {topc 1 botc 1}
+    place ${level}_dummy_r nfet 2 0.25 2 4.95 $y {topc 1 botc 1} h
+    foreach x {-2.05 2.05} {
+        bar $x $y 1.475 $dir
     }
-    vwire metal3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.15
-    pin $net metal3 $x [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2}]
+    foreach x {-4.95 4.95} {
+        bar $x $y 0.395 $dir
+    }
 }
 
-# m3 columns and the tracks they land on
-foreach {net x levels} $columns {
-    set ys {}
-    foreach level $levels {
-        switch $level {
-            Q {
-                if {$net eq "tail"} {
-                    via2 $x $qtrack(hi)
-                    via2 $x $qtrack(lo)
-                    lappend ys $qtrack(lo)
-                } else {
-                    via2 $x $qtrack($net)
-                    lappend ys $qtrack(dn)
-                }
-            }
-            B {
-                via2 $x [stacky $x]
-                lappend ys [stacky $x]
-            }
-            default {
-                set y [trackof $level $net $x]
-                via2 $x $y
-                lappend span([piece $level $y $net $x]) $x
-                lappend ys $y
-                if {$level eq "C" && [info exists deadend($net)]} {
-                    lappend ys $deadend($net)
-                }
-            }
+# every gate pad of the quad grows outward to the m1 minimum area, used or not
+foreach {x y flip fingers} [list -2.05 $quad(bot) 0 6 2.05 $quad(bot) 1 6 -2.05 $quad(top) 0 6 2.05 $quad(top) 1 6 \
+        -4.95 $quad(bot) 0 2 4.95 $quad(bot) 1 2 -4.95 $quad(top) 0 2 4.95 $quad(top) 1 2] {
+    for {set i 1} {$i <= $fingers} {incr i} {
+        set fx [expr {$x - 0.27 * ($fingers - 1) + 0.54 * ($i - 1)}]
+        if {($i % 2 == 0) != $flip} {
+            area metal1 [expr {$fx - 0.145}] [expr {$y + 1.16}] [expr {$fx + 0.145}] [expr {$y + 1.49}]
+        } else {
+            area metal1 [expr {$fx - 0.145}] [expr {$y - 1.49}] [expr {$fx + 0.145}] [expr {$y - 1.16}]
         }
     }
-    vwire metal3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.15
-    set column($net) $x
 }
 
-# twist: lp jogs up on m3 at the centre, ln steps over it on m4
-set low [lindex $track(C) $twist]
-set high [lindex $track(C) [expr {$twist + 1}]]
-via2 0 $low
-via2 0 $high
-vwire metal3 0 $low $high 0.15
-lappend span($low,lp) 0
-lappend span($high,lp) 0
-foreach {x y} [list -0.8 $high 0.8 $low] {
-    via2 $x $y
-    area metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    box [expr {$x - 0.16}]um [expr {$y - 0.16}]um [expr {$x + 0.16}]um [expr {$y + 0.16}]um
-    sky130::via3_draw
-}
-hwire metal4 $high -0.8 0.8 0.2
-vwire metal4 0.8 $low $high 0.2
-lappend span($high,ln) -0.8
-lappend span($low,ln) 0.8
-
-foreach key [array names span] {
-    lassign [split $key ,] y
-    hwire metal2 $y [tcl::mathfunc::min {*}$span($key)] [tcl::mathfunc::max {*}$span($key)]
+# quad tracks: dp and dn each take one inner and one outer track, tail the middle ones
+# dp's column runs down to the lowest track, as dn's does, so both columns see the same metal.
+set qtracks [list dn -0.65 tail 0 dp 0.65 dn 2.25 tail 2.9 dp 3.55]
+foreach {net y} $qtracks {
+    if {$net eq "tail"} {
+        hwire metal2 $y -4.0 4.0
+        foreach x {-2.05 2.05} {
+            foreach dx {-1.62 -0.54 0.54 1.62} {via1 [expr {$x + $dx}] $y}
+        }
+        foreach x {-4.0 4.0} {via2 $x $y}
+    } else {
+        hwire metal2 $y -3.13 3.13
+        set owner [expr {($net eq "dp") == ($y > 1.45) ? -2.05 : 2.05}]
+        foreach dx {-1.08 0 1.08} {via1 [expr {$owner + $dx}] $y}
+        via2 [expr {$net eq "dp" ? -1.4 : 1.4}] $y
+    }
 }
 
-# supply rails, taps and the well
-set xl -14.0
-set xr 18.1
-tap psubdiff psubdiffcont $xl [lindex $vssrail 0] $xr [lindex $vssrail 1]
-tap nsubdiff nsubdiffcont $xl [lindex $vddrail 0] $xr [lindex $vddrail 1]
-area nwell [expr {$xl - 0.2}] [expr {$ptop - 2.2}] [expr {$xr + 0.2}] [expr {[lindex $vddrail 1] + 0.2}]
-tap psubdiff psubdiffcont -7.0 [lindex $qrail 0] 7.0 [lindex $qrail 1]
-foreach x {-6.6 6.6} {
-    vwire metal1 $x [lindex $qrail 1] [lindex $vssrail 0] 0.2
+# gates: top row straight out to the input columns, bottom row crossing at the centre
+# The bottom-row INP run jogs up on m1 at x = 0 and the INN run steps over it on m3.
+foreach {x net} {-2.05 INP 2.05 INN} {
+    set px [expr {$x + ($x < 0 ? 1.35 : -1.35)}]
+    padvia $px $gtrack(top)
+    hwire metal2 $gtrack(top) $px [expr {$x < 0 ? -6.2 : 6.2}]
+}
+padvia 1.24 $gtrack(hi)
+hwire metal2 $gtrack(hi) 1.24 0
+via1 0 $gtrack(hi)
+vwire metal1 0 $gtrack(hi) $gtrack(lo) 0.13
+via1 0 $gtrack(lo)
+hwire metal2 $gtrack(lo) 0 -6.2
+padvia -1.24 $gtrack(hi)
+hwire metal2 $gtrack(hi) -1.24 -0.6
+via2 -0.6 $gtrack(hi)
+area metal3 -0.765 [expr {$gtrack(hi) - 0.15}] 0.765 [expr {$gtrack(hi) + 0.15}]
+vwire metal3 0.6 $gtrack(hi) $gtrack(lo) 0.165
+via2 0.6 $gtrack(lo)
+hwire metal2 $gtrack(lo) 0.6 6.2
+foreach {x net} {-6.2 INP 6.2 INN} {
+    foreach y [list $gtrack(lo) $gtrack(top)] {via2 $x $y}
+    vwire metal3 $x $gtrack(lo) $gtrack(top) 0.15
+    pin $net metal3 $x [expr {($gtrack(lo) + $gtrack(top)) / 2}]
+}
+
+# dummies: diffusion, gates and sources on VSS through their outer stripes
+foreach {y dir} [list $quad(bot) -1 $quad(top) 1] {
+    foreach side {-1 1} {
+        set x [expr {4.95 * $side}]
+        set padx [expr {$x - 0.27 * $side * $dir}]
+        set outer [expr {$x + 0.54 * $side * $dir}]
+        hwire metal1 $y [expr {$x - 0.54}] [expr {$x + 0.54}] 0.115
+        set py [expr {$y + 1.275 * $dir}]
+        hwire metal1 $py $padx $outer 0.115
+        set rl [expr {$dir > 0 ? [lindex $rail(vss1) 0] : [lindex $rail(vss0) 1]}]
+        vwire metal1 $outer $y $rl
+    }
+}
+
+# row N1: latch nfets, first node-state inverters and the tail, pads up
+# each entry: device, width, x, left and right diffusion nets, gate net
+set row(n1) {
+    xlat_np1 2 -0.5 dp xp xn
+    xlat_np2 2 -1.5 xp dp xn
+    xxpl_n 2.52 -2.5 xpl VSS xp
+    xtail_0 2.67 -3.5 tail VSS CK
+    xtail_1 2.67 -4.5 VSS tail CK
+    xtail_2 2.67 -5.5 tail VSS CK
+}
+# row P1: latch pfets, inverters and precharge, pads down
+set row(p1) {
+    xlat_pp1 0.5 -0.5 VDD xp xn
+    xlat_pp2 0.5 -1.5 xp VDD xn
+    xxpl_p 5.2 -2.5 xpl VDD xp
+    xpre_xp 1 -3.5 xp VDD CK
+    xpre_dp 2.5 -4.5 dp VDD CK
+    xpre_tail 2 -5.5 tail VDD CK
+}
+# row P2: completion and output pfets, pads up
+set row(p2) {
+    xrd_p1 3.5 -0.5 VDD RDY upn
+    xup_p1 0.42 -1.5 VDD upn OUTP
+    xup_p2 0.42 -2.5 VDD upn xpl
+    xup_p3 0.42 -3.5 VDD upn xnh
+    xkp_p 0.42 -4.5 OUTP VDD OUTN
+    xop_p 6 -5.5 VDD OUTP xph
+    xxph_p 0.84 -6.5 VDD xph xpl
+}
+# row N2: completion and output nfets, pads down
+set row(n2) {
+    xrd_n1 3 -0.5 RDY rds upn
+    xup_n1 2.52 -1.5 up1 upn OUTP
+    xup_n2 2.52 -2.5 up2 up1 xpl
+    xup_n3 2.52 -3.5 VSS up2 xnh
+    xkp_n 0.42 -4.5 OUTP VSS OUTN
+    xop_n 2.5 -5.5 VSS OUTP xnl
+    xxph_n 3.78 -6.5 VSS xph xpl
+}
+
+# the right half is the mirror image with every p-side net swapped for its n-side twin
+proc twin {net} {
+    set pairs {dp dn xp xn xpl xnl xph xnh OUTP OUTN upn dnn up1 dn1 up2 dn2}
+    foreach {a b} $pairs {
+        if {$net eq $a} {return $b}
+        if {$net eq $b} {return $a}
+    }
+    return $net
+}
+
+proc mirrored {name} {
+    foreach {a b} {xup xdn xop xon xkp xkn xpl xnl xph xnh _np _nn _pp _pn _xp _xn _dp _dn _p1 _p2} {
+        if {[string first $a $name] >= 0} {return [string map [list $a $b] $name]}
+    }
+    return ${name}_r
+}
+
+foreach {key side edge} [list n1 n_up $n1 p1 p_down $p1 p2 p_up $p2 n2 n_down $n2] {
+    set list {}
+    foreach {name w x left right gate} $row($key) {
+        lappend list $name $w $x $left $right $gate
+        if {$name eq "xrd_n1"} {
+            lappend list xrd_n2 3 0.5 rds VSS dnn
+        } else {
+            lappend list [mirrored $name] $w [expr {-$x}] [twin $right] [twin $left] [twin $gate]
+        }
+    }
+    set row($key) $list
+    foreach {name w x left right gate} $list {
+        device $name $side $w 0.15 $x $edge
+        set dx 0.22
+        set far [expr {$side eq "n_up" || $side eq "p_up" ? $edge - $w : $edge + $w}]
+        set stripe($key,[expr {$x - $dx}]) [list $left $edge $far]
+        set stripe($key,[expr {$x + $dx}]) [list $right $edge $far]
+    }
+}
+
+# supplies straight to the rails
+foreach {key rl} [list n1 [lindex $rail(vss1) 1] p1 [lindex $rail(vdd) 0] p2 [lindex $rail(vdd) 1] n2 [lindex $rail(vss2) 0]] {
+    foreach name [array names stripe $key,*] {
+        lassign $stripe($name) net edge far
+        if {$net eq "VSS" || $net eq "VDD"} {
+            vwire metal1 [lindex [split $name ,] 1] $far $rl
+        }
+    }
+}
+
+# tracks over the rows, left half as net, height and the stripes and columns it joins
+# dp and dn columns rise from the quad, xp and xn join N1 to P1, xpl and xnl climb to the logic.
+proc tracks {list} {
+    foreach {net y stripes columns} $list {
+        foreach side {1 -1} {
+            set xs {}
+            foreach x $stripes {
+                via1 [expr {$x * $side}] $y
+                lappend xs [expr {$x * $side}]
+            }
+            foreach x $columns {
+                via2 [expr {$x * $side}] $y
+                lappend xs [expr {$x * $side}]
+            }
+            hwire metal2 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        }
+    }
+}
+tracks [list \
+    tail [expr {$n1 - 1.65}] {-5.72 -4.28 -3.72} {-4.0} \
+    dp [expr {$n1 - 1.0}] {-1.28 -0.72} {-1.4} \
+    xp [expr {$n1 - 0.35}] {-1.72 -0.28} {-2.05} \
+    xpl [expr {$n1 - 0.35}] {-2.72} {-3.0} \
+    xp [expr {$p1 + 0.25}] {-3.72 -1.72 -0.28} {-2.05} \
+    dp [expr {$p1 + 0.75}] {-4.72} {-1.4} \
+    xpl [expr {$p1 + 1.25}] {-2.72} {-3.0} \
+    tail [expr {$p1 + 1.25}] {-5.72} {-4.0}]
+foreach side {1 -1} {
+    foreach {x y1 y2} [list -1.4 -0.65 [expr {$p1 + 0.75}] -4.0 0 [expr {$p1 + 1.25}] \
+            -2.05 [expr {$n1 - 0.35}] [expr {$p1 + 0.25}]] {
+        vwire metal3 [expr {$x * $side}] $y1 $y2 0.165
+    }
+}
+vwire metal3 -3.0 [expr {$n1 - 0.35}] $chtrack(xpl) 0.165
+vwire metal3 3.0 [expr {$n1 - 0.35}] $chtrack(xnl) 0.165
+
+# gate lines of rows N1 and P1, and the channel between them
+foreach {name w x left right gate} $row(n1) {
+    vwire metal1 $x $pad($x,n_up) $pad($x,p_down) 0.145
+}
+
+# CK reaches each side on m2 and crosses the centre on m4, away from xp and xn
+foreach side {1 -1} {
+    hwire metal2 $ch1(a) [expr {-5.5 * $side}] [expr {-3.5 * $side}]
+    foreach x {3.5 4.5 5.5} {
+        via1 [expr {$x * $side}] $ch1(a)
+    }
+    via2 [expr {5.0 * $side}] $ch1(a)
+    via3 [expr {5.0 * $side}] $ch1(a)
+    area metal3 [expr {5.0 * $side - 0.25}] [expr {$ch1(a) - 0.25}] [expr {5.0 * $side + 0.25}] [expr {$ch1(a) + 0.25}]
+}
+hwire metal4 $ch1(a) -5.0 5.0 0.165
+
+# cross-coupling: xp feeds the right gates and the left inverter, xn the mirror image
+# xp jogs from track a to track b on m1 at the centre, and xn steps over it on m3.
+foreach side {1 -1} {
+    via1 [expr {-2.5 * $side}] $ch1(a)
+    via2 [expr {-2.05 * $side}] $ch1(a)
+    foreach x {0.5 1.5} {
+        via1 [expr {$x * $side}] $ch1(b)
+    }
+}
+hwire metal2 $ch1(a) -2.5 0
+via1 0 $ch1(a)
+vwire metal1 0 $ch1(a) $ch1(b) 0.13
+via1 0 $ch1(b)
+hwire metal2 $ch1(b) 0 1.5
+hwire metal2 $ch1(b) -1.5 -0.6
+via2 -0.6 $ch1(b)
+area metal3 -0.765 [expr {$ch1(b) - 0.15}] 0.765 [expr {$ch1(b) + 0.15}]
+vwire metal3 0.6 $ch1(a) $ch1(b) 0.165
+via2 0.6 $ch1(a)
+hwire metal2 $ch1(a) 0.6 2.5
+
+# logic tracks over P2 and N2
+tracks [list \
+    upn [expr {$p2 - 0.21}] {-3.28 -2.28 -1.28} {-1.0} \
+    xph [expr {$p2 - 0.42}] {-6.28} {-6.0} \
+    upn [expr {$n2 + 0.35}] {-1.28} {-1.0} \
+    xph [expr {$n2 + 0.7}] {-6.28} {-6.0}]
+
+# diffusion bridges between neighbours that share a net
+foreach {y x1 x2} [list [expr {$p2 - 0.21}] -5.28 -4.72 [expr {$n2 + 0.21}] -5.28 -4.72 \
+        [expr {$n2 + 1.0}] -2.28 -1.72 [expr {$n2 + 1.0}] -3.28 -2.72] {
+    bridge $y $x1 $x2
+    bridge $y [expr {-$x2}] [expr {-$x1}]
+}
+bridge [expr {$p2 - 1.5}] -0.28 0.28
+bridge [expr {$n2 + 1.0}] -0.28 0.28
+
+# outputs: a column per output from its pfet pair to its nfet pair, and RDY up the centre
+foreach side {1 -1} {
+    foreach y [list [expr {$p2 - 0.21}] [expr {$n2 + 0.21}]] {
+        via12 [expr {-4.95 * $side}] $y
+    }
+    vwire metal3 [expr {-4.95 * $side}] [expr {$p2 - 0.21}] [expr {$n2 + 0.21}] 0.165
+    vwire metal3 [expr {-6.0 * $side}] [expr {$p2 - 0.42}] [expr {$n2 + 0.7}] 0.165
+    vwire metal3 [expr {-1.0 * $side}] [expr {$p2 - 0.21}] [expr {$n2 + 0.35}] 0.165
+}
+via12 0 [expr {$p2 - 1.5}]
+via1 -0.72 [expr {$n2 + 1.6}]
+hwire metal2 [expr {$n2 + 1.6}] -0.72 0
+via2 0 [expr {$n2 + 1.6}]
+vwire metal3 0 [expr {$p2 - 1.5}] [expr {$n2 + 1.6}] 0.165
+
+# gate lines of rows P2 and N2 and the channel tracks
+# Tracks that switch the same way in a decision lie next to each other, to keep Miller coupling down.
+# The output driver columns have separate gates, reached from their pads.
+foreach {name w x left right gate} $row(p2) {
+    if {abs($x) != 5.5} {
+        vwire metal1 $x $pad($x,p_up) $pad($x,n_down) 0.145
+    }
+}
+set spans {
+    xph {-6.0 3.5} xnh {-3.5 6.0} OUTP {-4.95 4.5} OUTN {-4.5 4.95} xpl {-6.5 5.5} xnl {-5.5 6.5}
+    upn {-1.0 -0.5} dnn {0.5 1.0}
+}
+foreach {net span} $spans {
+    hwire metal2 $chtrack($net) {*}$span
+}
+foreach {name w x left right gate} $row(p2) {
+    if {abs($x) != 5.5} {
+        via1 $x $chtrack($gate)
+    }
+}
+foreach side {1 -1} {
+    set x [expr {-5.5 * $side}]
+    set p [expr {$side > 0 ? "xph" : "xnh"}]
+    set n [expr {$side > 0 ? "xnl" : "xpl"}]
+    padvia $x $pad($x,p_up)
+    hwire metal2 $pad($x,p_up) $x [expr {-6.0 * $side}]
+    via2 [expr {-6.0 * $side}] $pad($x,p_up)
+    via2 [expr {-6.0 * $side}] $chtrack($p)
+    vwire metal1 $x $chtrack($n) $pad($x,n_down)
+    via1 $x $chtrack($n)
+    via2 [expr {-4.95 * $side}] $chtrack([expr {$side > 0 ? "OUTP" : "OUTN"}])
+    via2 [expr {-3.0 * $side}] $chtrack([expr {$side > 0 ? "xpl" : "xnl"}])
+    via2 [expr {-1.0 * $side}] $chtrack([expr {$side > 0 ? "upn" : "dnn"}])
+}
+
+# supply rails, taps, straps and the well
+foreach {y1 y2} [concat $rail(vss0) $rail(vss1) $rail(vss2)] {
+    tap psubdiff psubdiffcont $xl $y1 $xr $y2
+}
+tap nsubdiff nsubdiffcont $xl [lindex $rail(vdd) 0] $xr [lindex $rail(vdd) 1]
+area nwell [expr {$xl - 0.2}] [expr {$p1 - 0.55}] [expr {$xr + 0.2}] [expr {$p2 + 0.6}]
+foreach x {-7.3 7.3} {
+    vwire metal1 $x [lindex $rail(vss0) 0] [lindex $rail(vss1) 1] 0.2
+    foreach y [list [mid $rail(vss1)] [mid $rail(vss2)]] {
+        via1 $x $y
+    }
+    vwire metal2 $x [lindex $rail(vss1) 0] [lindex $rail(vss2) 1] 0.2
 }
 
 # ports
-pin VDD metal1 0 [expr {([lindex $vddrail 0] + [lindex $vddrail 1]) / 2}]
-pin VSS metal1 0 [expr {([lindex $vssrail 0] + [lindex $vssrail 1]) / 2}]
-pin CK metal2 0 $ck
-foreach net {OUTP OUTN RDY} {
-    pin $net metal3 $column($net) 1.0
-}
+pin VDD metal1 0 [mid $rail(vdd)]
+pin VSS metal1 0 [mid $rail(vss1)]
+pin CK metal2 -4.5 $ch1(a)
+pin OUTP metal3 -4.95 $chtrack(OUTP)
+pin OUTN metal3 4.95 $chtrack(OUTN)
+pin RDY metal3 0 $chtrack(upn)
 
 select top cell
 port renumber
