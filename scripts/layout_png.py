@@ -9,11 +9,18 @@ import klayout.lay as lay
 HIDDEN = {"areaid", "text", "pin", "label", "nwell", "pwell", "nsdm", "psdm", "hvtp", "lvtn", "npc"}
 
 
-def main(gds, png, width=900, height=700):
+def main(gds, png, size=900):
     layout = db.Layout()
     layout.read(gds)
     if layout.top_cell() is None:
         sys.exit(f"{gds}: no top cell")
+
+    # the longer side of the cell gets the full size
+    box = layout.top_cell().dbbox()
+    if box.height() > box.width():
+        width, height = max(200, round(size * box.width() / box.height())), size
+    else:
+        width, height = size, max(200, round(size * box.height() / box.width()))
 
     view = lay.LayoutView()
     view.load_layout(gds, True)
