@@ -61,7 +61,7 @@ while n < 12
   let mid = (lo + hi) / 2
   alterparam vd = $&mid
   reset
-  tran 5p 5.6n
+  tran 50p 5.6n
   meas tran vinp find v(inp) at=3.5n
   meas tran vinn find v(inn) at=3.5n
   let vin = vinp - vinn
