@@ -101,6 +101,24 @@ from schematic simulation unless a note says extracted.
   0.5 ns. The precharge devices were widened.
 - **Extracted offset sigma of 4.34 mV.** The 1.5/0.15 um latch nfets carry about as much
   offset to the input as the input pair. Each is now two 2 um devices, which gives 2.99 mV.
+- **Drawn comparator 1.8 times slower than its schematic.** The first layout was one row with
+  channel routing (about 150 fF of wiring), and the NAND RS latch put OUTN three gates after
+  the StrongArm's decision. The decision at 25 mV took 1,177 ps at tt extracted, so six
+  decisions at ss did not fit the conversion window. The input pair went to L = 0.25 um with
+  W doubled (same W*L, so the same offset and gate area), the tail was widened, each output is
+  now driven from both StrongArm sides with a keeper in place of the latch, and the cell was
+  redrawn in five rows around the cross-quad. It decides in 567 ps at tt and 876 ps at ss
+  extracted.
+- **Outputs pulled near balance.** With the first output inverter the trip point of xp and
+  xn sat above mid-rail, so near balance their shared fall pulled both outputs, and RDY came
+  only 83 ps after an output at ff. The inverter was resized (5.2/2.52 um).
+- **Falling output not covered by RDY.** The completion gate checks only the rising output,
+  and the heavier falling one settled late (102 ps of margin at ff). Its pull-down was
+  widened, which gives 108 ps extracted at ff.
+- **Precharge too slow at ss after the redraw.** 0.5 ns after CK fell xp was still rising and
+  a plate at 1.6 V moved 1.17 mV. The precharge pfets were widened (0.19 mV).
+- **Offset bench's 5 ps step cap.** It set the cost of every mismatch sample (23 s of CPU).
+  At 50 ps no seed's offset moved by more than 0.06 mV and a sample costs 6 s.
 
 ## Clock selector
 
