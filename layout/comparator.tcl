@@ -231,9 +231,9 @@ set row(p1) {
 # row P2: completion and output pfets, pads up
 set row(p2) {
     xrd_p1 3.5 -0.5 VDD RDY upn
-    xup_p1 0.42 -1.5 VDD upn OUTP
-    xup_p2 0.42 -2.5 VDD upn xpl
-    xup_p3 0.42 -3.5 VDD upn xnh
+    xup_p1 1.26 -1.5 VDD upn OUTP
+    xup_p2 1.26 -2.5 VDD upn xpl
+    xup_p3 1.26 -3.5 VDD upn xnh
     xkp_p 0.42 -4.5 OUTP VDD OUTN
     xop_p 6 -5.5 VDD OUTP xph
     xxph_p 0.84 -6.5 VDD xph xpl
