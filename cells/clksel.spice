@@ -5,25 +5,26 @@ xntest_p ntest TEST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.
 xntest_n ntest TEST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * decision steering
-* outpa and outpb settle a setup margin ahead of their rdy, so this path is off the loop
+* outpa settles only about 100 ps ahead of rdya at ss, so ea to fb pull up through 1.75 um
+* and the inverters pull down through 0.84 um to keep this path level with the rdy path
 xopa_p opa_n OUTPa VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xopa_n opa_n OUTPa VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xopa_n opa_n OUTPa VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xopb_p opb_n OUTPb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xopb_n opb_n OUTPb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xea_p1 ea_1 opa_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xea_p2 ea TEST ea_1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xopb_n opb_n OUTPb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xea_p1 ea_1 opa_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.508 as=0.508 pd=4.08 ps=4.08
+xea_p2 ea TEST ea_1 VDD sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.508 as=0.508 pd=4.08 ps=4.08
 xea_n1 ea opa_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xea_n2 ea TEST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xeb_p1 eb_1 opb_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xeb_p2 eb TEST eb_1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xeb_p1 eb_1 opb_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.508 as=0.508 pd=4.08 ps=4.08
+xeb_p2 eb TEST eb_1 VDD sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.508 as=0.508 pd=4.08 ps=4.08
 xeb_n1 eb opb_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xeb_n2 eb TEST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xfa_p1 fa_1 OUTPa VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xfa_p2 fa TEST fa_1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xfa_p1 fa_1 OUTPa VDD VDD sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.508 as=0.508 pd=4.08 ps=4.08
+xfa_p2 fa TEST fa_1 VDD sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.508 as=0.508 pd=4.08 ps=4.08
 xfa_n1 fa OUTPa VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfa_n2 fa TEST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xfb_p1 fb_1 OUTPb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xfb_p2 fb TEST fb_1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xfb_p1 fb_1 OUTPb VDD VDD sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.508 as=0.508 pd=4.08 ps=4.08
+xfb_p2 fb TEST fb_1 VDD sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.508 as=0.508 pd=4.08 ps=4.08
 xfb_n1 fb OUTPb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfb_n2 fb TEST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -107,8 +108,12 @@ xly_n2 ly_1 ty_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 * selector delay x
 * lsel sets the selector delay. cx3 to cx5 set the width of the set pulse, which is only
 * started by a rising edge, so a level that outlasts the decision never fires a slice twice.
-xcx1_p cx1 lx VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l={lsel} ad=0.244 as=0.244 pd=2.26 ps=2.26
-xcx1_n cx1 lx VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lsel} ad=0.122 as=0.122 pd=1.42 ps=1.42
+* cx1 starts the delay only while gox enables slice x, so the whole set pulse falls inside the
+* enable. Gating the pulse alone left a runt clock at ss when RDYx fell during the pulse.
+xcx1_p1 cx1 lx VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l={lsel} ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcx1_p2 cx1 gox VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l={lsel} ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcx1_n1 cx1 lx cx1_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l={lsel} ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series as strong as one 0.42
+xcx1_n2 cx1_1 gox VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l={lsel} ad=0.244 as=0.244 pd=2.26 ps=2.26
 xcx2_p cx2 cx1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l={lsel} ad=0.365 as=0.365 pd=3.1 ps=3.1 $ drives the set gate
 xcx2_n cx2 cx1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l={lsel} ad=0.183 as=0.183 pd=1.84 ps=1.84
 xcx3_p cx3 cx2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ set pulse width
@@ -148,8 +153,10 @@ xckx_n1 CKx setx_n ckx_1 VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0
 xckx_n2 ckx_1 qx_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * selector delay y
-xcy1_p cy1 ly VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l={lsel} ad=0.244 as=0.244 pd=2.26 ps=2.26
-xcy1_n cy1 ly VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lsel} ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcy1_p1 cy1 ly VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l={lsel} ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcy1_p2 cy1 goy VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l={lsel} ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcy1_n1 cy1 ly cy1_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l={lsel} ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series as strong as one 0.42
+xcy1_n2 cy1_1 goy VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l={lsel} ad=0.244 as=0.244 pd=2.26 ps=2.26
 xcy2_p cy2 cy1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l={lsel} ad=0.365 as=0.365 pd=3.1 ps=3.1 $ drives the set gate
 xcy2_n cy2 cy1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l={lsel} ad=0.183 as=0.183 pd=1.84 ps=1.84
 xcy3_p cy3 cy2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ set pulse width

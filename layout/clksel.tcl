@@ -8,12 +8,12 @@ set lset 0.45
 # fingers come first so that the rail contact between them is off the output strap.
 set gates [dict create \
     ntest  {{VDD TEST ntest} {VSS TEST ntest} 0.84 0.42 0.15} \
-    opa    {{VDD OUTPa opa_n} {VSS OUTPa opa_n} 0.84 0.42 0.15} \
-    opb    {{VDD OUTPb opb_n} {VSS OUTPb opb_n} 0.84 0.42 0.15} \
-    ea     {{VDD opa_n ea_1 TEST ea} {VSS opa_n ea TEST VSS} 1.26 0.42 0.15} \
-    eb     {{VDD opb_n eb_1 TEST eb} {VSS opb_n eb TEST VSS} 1.26 0.42 0.15} \
-    fa     {{VDD OUTPa fa_1 TEST fa} {VSS OUTPa fa TEST VSS} 1.26 0.42 0.15} \
-    fb     {{VDD OUTPb fb_1 TEST fb} {VSS OUTPb fb TEST VSS} 1.26 0.42 0.15} \
+    opa    {{VDD OUTPa opa_n} {VSS OUTPa opa_n} 0.84 0.84 0.15} \
+    opb    {{VDD OUTPb opb_n} {VSS OUTPb opb_n} 0.84 0.84 0.15} \
+    ea     {{VDD opa_n ea_1 TEST ea} {VSS opa_n ea TEST VSS} 1.75 0.42 0.15} \
+    eb     {{VDD opb_n eb_1 TEST eb} {VSS opb_n eb TEST VSS} 1.75 0.42 0.15} \
+    fa     {{VDD OUTPa fa_1 TEST fa} {VSS OUTPa fa TEST VSS} 1.75 0.42 0.15} \
+    fb     {{VDD OUTPb fb_1 TEST fb} {VSS OUTPb fb TEST VSS} 1.75 0.42 0.15} \
     st1    {{VDD START st1} {VSS START st1} 0.84 0.42 0.5} \
     st2    {{VDD st1 st2} {VSS st1 st2} 0.84 0.42 0.5} \
     st3    {{VDD st2 st3} {VSS st2 st3} 0.84 0.42 0.5} \
@@ -42,12 +42,15 @@ proc inverter {in out l {wp 0.84} {wn 0.42}} {
     return [list [list VDD $in $out] [list VSS $in $out] $wp $wn $l]
 }
 # cx2 is wider than the other stages because it drives the set gate
-foreach i {1 2 3 4 5} {
+foreach i {2 3 4 5} {
     set l [lindex [list $lsel $lsel 0.15 0.35 0.35] [expr {$i - 1}]]
     set w [expr {$i == 2 ? {1.26 0.63} : {0.84 0.42}}]
-    dict set gates cx$i [inverter [expr {$i == 1 ? "lx" : "cx[expr {$i - 1}]"}] cx$i $l {*}$w]
-    dict set gates cy$i [inverter [expr {$i == 1 ? "ly" : "cy[expr {$i - 1}]"}] cy$i $l {*}$w]
+    dict set gates cx$i [inverter cx[expr {$i - 1}] cx$i $l {*}$w]
+    dict set gates cy$i [inverter cy[expr {$i - 1}] cy$i $l {*}$w]
 }
+# cx1 is a nand of the request and the enable, so the delay starts only once the slice is free
+dict set gates cx1 [list {VDD lx cx1 gox VDD} {cx1 lx cx1_1 gox VSS} 0.84 0.84 $lsel]
+dict set gates cy1 [list {VDD ly cy1 goy VDD} {cy1 ly cy1_1 goy VSS} 0.84 0.84 $lsel]
 foreach i {1 2 3 4} {
     dict set gates rs$i [inverter [expr {$i == 1 ? "rt0" : "rs[expr {$i - 1}]"}] \
         [expr {$i == 4 ? "rs_n" : "rs$i"}] $lset]
