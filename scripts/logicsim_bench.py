@@ -17,8 +17,8 @@ FAST, SLOW, TEST, LATE = 0, 1, 2, 3
 # deck parameters per corner (tt, ss, ff), picked in the deck by the supply
 TIMING = [
     ("t_first", "1.3n", "1.8n", "1.1n"),
-    ("t_fast", "0.85n", "1.11n", "0.7n"),
-    ("t_slow", "1.0n", "1.32n", "0.82n"),
+    ("t_fast", "0.83n", "1.09n", "0.68n"),
+    ("t_slow", "0.96n", "1.38n", "0.76n"),
     ("t_ready", "0.78n", "1.09n", "0.6n"),
     ("t_lead", "146p", "192p", "118p"),
     ("t_refire", "1.35n", "1.76n", "1.1n"),
@@ -425,7 +425,8 @@ def deck():
     out.append("* comparator and selector timing around sar_logic")
     comment = """\
 t_fast is one selector delay plus the comparator's decision at a full-scale input and t_slow
-the same at 1 LSB. The RDY width, the lead of OUTP and OUTN over RDY and the test-mode refire
+the same at 1 LSB (selector delay from the clock selector's bench on its extracted layout,
+decisions from the comparator bench). The RDY width, the lead of OUTP and OUTN over RDY and the test-mode refire
 come from the selector and rdymargin benches.
 A DAC bit is checked t_check after its RDY, the specification's RDY-to-DAC budget. In test
 mode the slice refires a settle delay after its RDY falls, and 0.7 times that loop less the

@@ -152,6 +152,19 @@ from schematic simulation unless a note says extracted.
 - **CK shorted to VSS in the redrawn layout.** A rail contact on metal1 sat under the output
   strap of the CK fingers. The hold fingers now come first.
 
+- **Selector delay 560 ps at ss (extracted) after the comparator's speed round.** A changed
+  decision reached the delay chain through OUTPa, its inverter and the ea gate, and OUTPa now
+  settles only about 100 ps before RDYa at ss, so that path set the delay. The ea to fb
+  pull-ups went from 1.26 to 1.75 um and the OUTP inverters' nfets from 0.42 to 0.84 um:
+  315, 379 and 493 ps at ff, tt and ss (signoff run of clksel, extracted).
+- **Runt clock and a stalled conversion at ss (whole core, extracted cells).** The set pulse
+  was gated by gox, which rises only when the fired slice's RDY has fallen. At ss RDY4 fell
+  while the pulse was on, gox rose slowly through three series pfets, and CK4 reached 0.96 V
+  for 200 ps: the comparator neither decided nor was held, and the conversion stopped
+  (settle bench, conversion 0 at ss; convert bench, conversion 14 at ss). cx1 is now a nand
+  of the request and gox, so the delay, and the whole pulse after it, starts only once the
+  slice is enabled. No conversion stalls at ss since (convert and settle runs at ss).
+
 ## Whole converter
 
 - **Conversions that never ended.** In the first run of the whole core the register clock, an
@@ -177,6 +190,19 @@ from schematic simulation unless a note says extracted.
   rule of the loops is broken. The codes still come out right at code centres. A longer
   selector delay settles it but lengthens every conversion and raised the drift error above,
   so `dac_settling` stays open.
+- **Analog loop longer than 0.7 of the digital loop after the comparator's speed round.** The
+  faster comparator shortened the digital loop to 1.10 ns at tt and 1.41 ns at ss, and the
+  d1 = 0 step (MSB down, weights 16 and 8 up) took 0.81 ns at tt (ratio 0.73). Its residue
+  first swung the wrong way, because the weight-8 and weight-4 drivers, two stages from
+  their bit, moved before the three-stage MSB, and then crept in behind the slowest bit.
+  - Doubling the weight-32 and weight-16 drivers and their gate stages alone made it worse
+    (0.82 at tt, 0.99 at ss): the MSB then overshot and weight 8 trailed it.
+  - Giving weights 8 to 2 the MSB's 0.625 um per unit brought the ratio to 0.65 at tt, 0.58
+    at ff and 0.76 at ss, with residue errors under 2 mV at every corner (settle runs).
+  - On a step bench at ss (d1 = 0 step on one DAC from ideal bit edges) the weight-8 gate
+    came through its 0.42 um transmission gate in 0.4 ns. Doubling the split stage of
+    weights 8 to 1 cut the step from 515 to 455 ps; doubling every stage of the chain gave
+    415 ps, and doubling the drivers alone 615 ps, because their gates then slewed slower.
 
 ## Benches
 
