@@ -31,7 +31,7 @@ def segment_decks(header, netlist, root):
             Conversion(level) for level in ramp_levels[first:first + per_segment]]
         decks[f"segment{segment}"] = deck(
             f"lasar ramp segment {segment}", conversions, header=header, netlist=netlist,
-            root=root, code_error=False, power=False, gear=True)
+            root=root, code_error=False, power=False)
     return decks
 
 

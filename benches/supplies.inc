@@ -1,8 +1,10 @@
 * supplies and references with their source impedances
-* span is 0.8 V times (dac total + top-plate parasitic) / dac total, with the parasitic of the
-* slow corner (10.3%, dacstep bench, extracted comparator), the smallest of the three, so full
-* scale stays within 1.6 Vppd at every corner and the ends of a full-scale ramp reach 0 and 63
-.param vref_span=0.883
+* span is 0.8 V times (dac total + top-plate parasitic) / dac total with a parasitic of 11.75%,
+* between the slow corner's 10.3% and the typical 12.9% (dacstep bench, extracted comparator).
+* With the fixed span full scale moves with the parasitic over corners. Above 12.97% code 63
+* would lie beyond the last step of a full-scale ramp at ss, and below 10.4% the codes at
+* 27.5 LSB from mid-scale would be 2 LSB off at ff (16.4%).
+.param vref_span=0.894
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 1
 vrefp_src vrefp_src 0 {0.9+vref_span/2}

@@ -247,6 +247,10 @@ The trapezoidal rule with trtol 1 gave 4.70 mV on the settle bench, but in 6,534
   reltol 1e-4 costs about 1,050 s of CPU per segment against 440 s. The ramp rows
   (missing codes, falling steps) were 0 in every setting, and the trip bench, which reads
   millivolts on floating top plates, runs with gear as well.
+- The ramp comparison was repeated on the rebuilt core (new sar_logic, extracted comparator
+  and selector, tt): the trapezoidal rule at the default reltol gave exactly the codes of
+  gear at reltol 1e-4 in segments 0 and 7 (16 conversions each), in 310 and 300 s of CPU
+  against 1,004 and 936 s, so the ramp now runs with the trapezoidal rule.
 
 The run was repeated on the settle bench after the sar_logic rebuild and the drift fix
 (extracted comparator and selector, tt). The reference gave 1.19 mV of residue error and a
