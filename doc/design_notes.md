@@ -188,8 +188,10 @@ from schematic simulation unless a note says extracted.
   residue 69 mV away from its final value after the d1 = 0 MSB step. RDY to the DAC bit takes
   1.4 ns at ss and the MSB step 0.6 ns more, against a digital loop of 1.8 ns, so the 0.7
   rule of the loops is broken. The codes still come out right at code centres. A longer
-  selector delay settles it but lengthens every conversion and raised the drift error above,
-  so `dac_settling` stays open.
+  selector delay settles it but lengthens every conversion and raised the drift error above.
+  The pointer bypass in sar_logic (under Logic) and the DAC rounds below brought the worst
+  residue error to 1.8, 2.0 and 1.6 mV at tt, ss and ff (settle runs, extracted comparator
+  and selector).
 - **Analog loop longer than 0.7 of the digital loop after the comparator's speed round.** The
   faster comparator shortened the digital loop to 1.10 ns at tt and 1.41 ns at ss, and the
   d1 = 0 step (MSB down, weights 16 and 8 up) took 0.81 ns at tt (ratio 0.73). Its residue
@@ -203,6 +205,32 @@ from schematic simulation unless a note says extracted.
     came through its 0.42 um transmission gate in 0.4 ns. Doubling the split stage of
     weights 8 to 1 cut the step from 515 to 455 ps; doubling every stage of the chain gave
     415 ps, and doubling the drivers alone 615 ps, because their gates then slewed slower.
+
+- **Loop ratio 0.74 at ss after three rounds (best figure; `loop_ratio` stays open at ss).**
+  The analog loop at ss is the d1 = 0 step: 0.42 ns from RDY to the DAC bits in sar_logic
+  (the specification's budget is 0.6 ns) and 0.62 ns from the bits to a residue within
+  6.25 mV, against a digital loop of 1.41 ns. Attempt 1 doubled the two top drivers (0.99),
+  attempt 2 gave every weight the MSB's time constant (0.76), attempt 3 doubled the split
+  stage of weights 8 to 1 (0.74; settle runs, extracted comparator and selector). tt and ff
+  are at 0.61 and 0.59. On the step bench no driver or gate-stage size brought the step
+  below 0.41 ns at ss: with the gates settled the bottom plates still ramp for about 0.4 ns,
+  because a driver whose gate swings from rail to rail while its source sits on a reference
+  is off in both halves for the middle 0.4 V of its gate's swing, and each bit's bottom
+  plate follows the floating top plate there. The selector delay could carry the rest
+  (about 40 ps more at ss), but it is held to 500 ps at ss and stands at 493 ps. What is
+  left is a driver with a make-before-break gate pair or a faster sar_logic output stage.
+- **Gain over corners from a fixed reference span (best figures; `test_code_error` stays open
+  at ff).** The top-plate parasitic is mostly the comparator's input capacitance, which does
+  not follow the MIM corner, so it is 10.3%, 12.9% and 16.4% of the DAC at ss, tt and ff
+  (dacstep bench, extracted comparator) and full scale moves by about 5% between ss and ff.
+  With the span taken from the ss parasitic (0.883 V) test mode read codes 5 and 58 one
+  LSB off at tt and ff, and the convert bench was 2 LSB off at ff. With the span at 11.75%
+  (0.894 V) the convert bench is within 1 LSB at every corner and test mode is exact at tt
+  and ss but one LSB off at ff on codes 5 and 58. With 12.9% (0.903 V, testconv at ff) the
+  same two codes stay one LSB off. Any span that keeps code 63 within a full-scale ramp at
+  ss (at most 12.97%) leaves codes 5 and 58 off at ff, which would need about 14%. Closing
+  it needs a parasitic that spreads less: a smaller comparator input capacitance, which the
+  offset limit bounds, or larger DAC units.
 
 ## Benches
 
