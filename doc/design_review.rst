@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working
 concrete cases by hand. A second reading of the plan and the specification added cases
 R1 to R3. After the first circuit the revised plan was read again (cases 13 to 16), and
-each repair of the second circuit (cases S1 to S8) is listed with the run that covers it. Each row gives the failing case, its severity, the fix now in the design and the
+each repair of the second circuit (cases S1 to S11) is listed with the run that covers it. Each row gives the failing case, its severity, the fix now in the design and the
 test or run that covers it. "Not yet built" names the part of the work that brings the
 cover, and the item stays in ``signoff/pending`` until then.
 
@@ -181,7 +181,8 @@ cover, and the item stays in ``signoff/pending`` until then.
        path at ss counted as an error while a path too slow for the loop rule could pass.
      - breaks ``logic_table`` at ss
      - The check time follows from the loop rule: RDY rise plus the logic's share of the
-       analog loop at that corner.
+       analog loop at that corner, which is the specification's RDY-to-DAC budget for
+       sar_logic (350 ps at tt and ff, 600 ps at ss).
      - ``logic_table`` (``logicsim``, every corner).
    * - S6
      - The ramp printed unfinished conversions, but no row held them.
@@ -200,3 +201,32 @@ cover, and the item stays in ``signoff/pending`` until then.
      - unknown
      - ``make crossed`` runs each block's shortest bench at those crossings.
      - ``make crossed``, results recorded in the README.
+   * - S9
+     - At ss the fired slice's RDY fell while the selector's set pulse was on. The pulse,
+       gated by that RDY, gave CK4 a runt of 0.96 V for 200 ps, the comparator neither
+       decided nor held, and the conversion stopped.
+     - breaks function at ss
+     - The selector's delay starts only while the fired slice is enabled (cx1 is a NAND of
+       the request and the enable), so the whole set pulse lies inside the enable.
+     - ``convert`` and ``settle`` at every corner (no unfinished conversion), project row
+       ``unfinished_conversions`` (``ramp``), and ``selector_delay`` of
+       ``signoff/clksel.toml`` on the extracted selector.
+   * - S10
+     - After the comparator's speed round the d1 = 0 step's residue first swung the wrong way
+       and then crept in behind the slowest bit, so the analog loop exceeded 0.7 of the
+       digital loop at every corner.
+     - breaks ``loop_ratio``
+     - Every weight has the MSB's driver width per unit, and the split stage of weights 8 to 1
+       was doubled. The ratio is 0.61, 0.74 and 0.59 at tt, ss and ff; ss stays open after
+       three rounds (design notes).
+     - Project row ``loop_ratio`` and ``dac_settling`` (``settle``, every corner).
+   * - S11
+     - The top-plate parasitic, mostly the comparator's input capacitance, does not follow
+       the MIM corner (10.3%, 12.9% and 16.4% of the DAC at ss, tt and ff), so a fixed
+       reference span moves full scale by about 5% between ss and ff.
+     - breaks ``function_corners`` at ff and test-mode codes 5 and 58
+     - Span centred between the ss and tt parasitic (0.894 V), inside the window that keeps
+       code 63 within a full-scale ramp at ss and the convert bench within 1 LSB at ff.
+       Codes 5 and 58 stay one LSB off at ff (design notes).
+     - ``function_corners`` (``convert``), ``test_code_error`` (``testconv``) and the ramp rows,
+       every corner.
