@@ -61,4 +61,4 @@ clean:
 
 plots:
 	$(PYTHON) scripts/plot_conversion.py build/signoff/lasar/spec/settle/tt/waves.txt doc/conversion.png \
-		--title "settle bench, tt, schematic: conversion of code 31 (-12.5 mV)"
+		--title "settle bench, tt, extracted comparator and selector: code 31 (-12.5 mV)"

@@ -13,85 +13,155 @@ production tester can find each slice's trip point.
  VINP,VINN --> sampler (bootstrapped, one booster per side, 4 switches per side)
                   |TOP1   |TOP2   |TOP3   |TOP4
  VREFP,VREFN --> cdac1    cdac2    cdac3    cdac4 <--- B1..B4[5:0] --- sar_logic
- (+ refcap)       |        |        |        |                           ^ OUTP1..4, RDY1..4
+ (+ refcap)       |        |        |        |                 ^ OUTP1..4, OUTN1..4, RDY1..4
                 comp1    comp2    comp3    comp4 ------------------------+
                  pair A (hyp 1, 0)  pair B (hyp 1, 0)
-            clksel_ab: decision of pair A -> CK3 | CK4    (STARTB in test mode)
-            clksel_ba: decision of pair B -> CK1 | CK2    (START)
+            clksel_ab: decision of pair A -> CK3 | CK4    (STARTB, STOPB)
+            clksel_ba: decision of pair B -> CK1 | CK2    (START, STOP)
  CLK (high = track) --> sampler, sar_logic, clksel           D[5:0], DONE --> outputs
  lasar_core = all of the above
  lasar = lasar_core + test_ctrl: TEST, TSEL[1:0], TCK, RST_N --> TS1..4, TDO
 ```
 
+The comparator and the clock selector are drawn (`layout/comparator.tcl`,
+`layout/clksel.tcl`, built into `build/layout/` by `make layout`), and every bench of the
+core simulates their extracted netlists (capacitance only). The sampler, the DACs, the
+reference capacitor and sar_logic are simulated from their schematics.
+
+![comparator layout](doc/comparator.png)
+![clock selector layout](doc/clksel.png)
+
 ## Results
 
-All figures are from schematic simulation in ngspice (no layout exists yet). They were made
-by one whole `.ci/run` on a clean clone of commit 066f4dd (`signoff run -j 4
-signoff/lasar.toml` under `make test`). That run ended SIGNOFF FAIL on three rows. The trip
-bench read a later bit than d1 and gave no figure, so it was mended and its figure below
-comes from `signoff sim signoff/lasar.toml trip --corner tt`. logic_table and test_residue
-missed at ss and were added to `signoff/pending`. No circuit changed after that run. A row
-that is open is listed in `signoff/pending` with its reason.
+Every figure in the first two tables comes from one whole `.ci/run` on a clean clone of
+commit 3180445 with an empty HOME (`make test`, which runs `signoff run -j 8` on the three
+configurations). That run ended SIGNOFF PASS for `signoff/comparator.toml` and
+`signoff/clksel.toml` and SIGNOFF OPEN for `signoff/lasar.toml`, whose open rows are all
+listed in `signoff/pending`. Each figure is from the transistors: the comparator and the
+clock selector are their extracted layouts (capacitance only), and the sampler, the DACs,
+the reference capacitor and sar_logic are their schematics. The trip figure at ss is from
+`make trip-ss` (below).
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| function_typical (convert) | at most 1 LSB | 0 LSB | | | met |
-| function_corners (convert) | at most 1 LSB | 0 LSB | 0 LSB | 1 LSB | met |
-| power (convert) | at most 2 mW | 0.60 mW | | | met |
-| ramp_missing_codes (ramp) | 0 codes | 0 | 0 | 0 | met on the schematic (the row asks for the extracted core) |
-| ramp_nonmonotonic (ramp) | 0 steps | 0 | 0 | 0 | met on the schematic (the row asks for the extracted core) |
-| dac_settling (settle) | at most 6.25 mV | 9.5 mV | 68.8 mV | 10.5 mV | open |
-| comparator_offset_sigma (offset, 30 seeds) | at most 4 mV | 2.57 mV | | | met on the schematic |
-| trip_point (trip, 2 seeds) | at most 6.25 mV | 0.80 mV (worst slice) | | | met |
+| function_typical (convert) | at most 1 LSB | 1 LSB | | | met |
+| function_corners (convert) | at most 1 LSB | 1 LSB | 0 LSB | 1 LSB | met |
+| power (convert) | at most 2 mW | 0.96 mW | 0.85 mW | 1.11 mW | met |
+| ramp_missing_codes (ramp) | 0 codes | 0 | 0 | 0 | met |
+| ramp_nonmonotonic (ramp) | 0 steps | 0 | 0 | 0 | met |
+| dac_settling (settle) | at most 6.25 mV | 1.87 mV | 1.97 mV | 1.65 mV | met |
+| comparator_offset_sigma (offset, 30 seeds) | at most 4 mV | 3.61 mV | | | met |
+| trip_point (trip, 2 seeds, worst slice) | at most 6.25 mV | 0.35 mV | 0.47 mV (make trip-ss) | | met |
 | bootstrap_startup (startup) | at most 3 cycles | 1 | 2 | 1 | met |
 | model_sndr, model_dnl, model_inl, model_agreement | | | | | open, no model yet |
-| logic_bench, logic_reset, flow_* | | | | | open, not built yet |
-| rate_80msps (convert80, stretch) | at most 1 LSB | 0 LSB | | | met on the schematic |
-| lookahead_speedup (speedup, stretch) | at least 1.6 | 1.87 | | | met |
+| logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | | | | | open, not built yet |
+| rate_80msps (convert80, stretch) | at most 1 LSB | 1 LSB | | | met |
+| lookahead_speedup (speedup, stretch) | at least 1.6 | 2.44 | | | met |
 
-The project's own rows cover faults found in review of the plan.
+The project's own rows cover the faults found in review of the plan (`doc/design_review.rst`).
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| rdy_margin (rdymargin) | at least 100 ps | 146 ps | 192 ps | 118 ps | met |
+| rdy_margin (rdymargin) | at least 100 ps | 136 ps | 174 ps | 114 ps | met |
 | rdy_errors (rdymargin) | 0 cycles | 0 | 0 | 0 | met |
 | sampler_stress (stress) | at most 1.98 V | 1.873 V | 1.809 V | 1.950 V | met |
 | selector_errors (selector) | 0 firings | 0 | 0 | 0 | met |
-| logic_table (logicsim) | 0 bits | 0 | 4 | 0 | open at ss |
+| logic_table (logicsim) | 0 bits | 0 | 0 | 0 | met |
 | firing_order (settle) | 0 conversions | 0 | 0 | 0 | met |
-| test_code_error (testconv) | 0 LSB | 0 | 1 | 0 | open at ss |
+| loop_ratio (settle) | at most 0.7 | 0.635 | 0.732 | 0.590 | open at ss |
+| enable_margin (settle) | at least 50 ps | 444 ps | 595 ps | 353 ps | met |
+| start_margin (settle) | at least 0 ps | 473 ps | 646 ps | 372 ps | met |
+| test_code_error (testconv) | 0 LSB | 0 | 0 | 1 | open at ff |
 | test_firing_order (testconv) | 0 conversions | 0 | 0 | 0 | met |
-| test_residue (testconv) | at most 6.25 mV | 4.5 mV | 7.0 mV | 4.8 mV | open at ss |
+| test_residue (testconv) | at most 6.25 mV | 0.35 mV | 0.35 mV | 0.35 mV | met |
+| test_settle_ratio (testconv) | at least 1.5 | 2.40 | 2.17 | 2.60 | met |
+| step_margin (testconv) | at least 50 ps | 446 ps | 590 ps | 358 ps | met |
+| comparator_drift (drift) | at most 0.5 mV | 0.023 mV | 0.188 mV | 0.004 mV | met |
+| unfinished_conversions (ramp) | 0 | 0 | 0 | 0 | met |
+| dac_dnl (dacunits, 10 seeds, worst) | at most 0.1 LSB | 0.027 LSB | | | met |
+| comparator_nominal_offset (`signoff/comparator.toml`, offset) | within 5 mV | -0.067 mV | -0.050 mV | -0.071 mV | met |
+| selector_delay (`signoff/clksel.toml`, clkseldelay) | at most 500 ps | 379 ps | 493 ps | 315 ps | met |
+| set_pulse (`signoff/clksel.toml`, clkseldelay) | at least 100 ps | 404 ps | 559 ps | 316 ps | met |
+
+Two rows stay open after three recorded rounds each (design notes, Whole converter):
+`loop_ratio` at ss, where the d1 = 0 step's analog loop is 1.04 ns against a digital loop
+of 1.42 ns, and `test_code_error` at ff, where codes 5 and 58 read one LSB outward because
+full scale follows the top-plate parasitic (10.3%, 12.9% and 16.4% of the DAC at ss, tt
+and ff) under a fixed reference span.
+
+Both drawn cells pass Magic's DRC, the kit's KLayout deck and LVS through signoff. The
+comparator covers 520 um2 and the clock selector 1,093 um2. The planted layout fault
+(`tests/faults/clksel_strap_vias_dropped.patch`) fails LVS and the planted circuit fault
+(`tests/faults/clksel_outputs_swapped.patch`) fails `function_typical`, both in that run.
 
 ## Simulation cost
 
 | run | figure | budget |
 |---|---|---|
-| one conversion of lasar_core at tt (`convert`, 16 conversions and the warm-up in 395 s, eight runs sharing eight cores) | about 24 s of CPU | 15 s |
-| whole CI on 8 cores (`.ci/run` on a clean clone, empty HOME) | 80 min (sign-off run 74 min, fault 6 min) | 45 min |
+| MOSFETs in lasar_core (schematic count: sampler 40, refcap 8, cdac 4 x 56, comparator 4 x 50, clksel 2 x 160, sar_logic 746) | 1,538 | 1,600 |
+| CPU per conversion at tt (`convert`, 16 conversions and the warm-up, trapezoidal rule) in the CI run above, with up to 13 ngspice runs sharing the 8 cores | 21.3 s | 20 s |
+| the same in `signoff sim signoff/lasar.toml testconv convert --corner tt,ss,ff` on commit 994fc40, with 7 runs on the 8 cores | 14.8 s | 20 s |
+| ramp per corner (8 segments of 16 conversions, trapezoidal rule), CI run above | about 44 min of CPU, so about 6 min on 8 cores of its own; 27 to 31 min of wall time beside the other benches | 15 min |
+| whole CI on 8 cores (`.ci/run` on a clean clone, empty HOME), run above | 46.4 min, 262 min of CPU (sign-off of lasar 37.5 min, its planted fault 8.1 min) | 45 min |
 
-Both budgets are missed. lasar_core holds 1,874 MOSFETs against a budget of 1,500, of
-which sar_logic's 70 kit cells hold 1,062 and the two selectors 336. test_ctrl adds 986 in
-lasar (57 cells against a budget of 40). One ngspice run with the SKY130 models takes close
-to 2 GB, so the command benches take their ngspice runs from a pool of slots sized by the
-machine's memory, and `make signoff` gives signoff four runs of its own. With more runs at
-once the machine ran out of memory and runs were killed.
+The CPU figure of a run grows when more ngspice runs than cores share the machine, as the
+ramp's own runs do beside signoff's; the same conversions cost 14.8 s with the cores not
+shared. The whole CI missed its 45 minutes by 1.4 minutes. The ramp takes 133 of the 262
+CPU minutes, and its three corners ran beside every other bench. The rows whose runs are longest now come first in `signoff/lasar.toml`, since
+signoff starts its runs in row order; the test-mode runs started 25 minutes into the run
+above and ended last.
+
+## Crossed corners
+
+`make crossed` runs the shortest bench of each block once, outside CI, at the crossings that
+the specification's ranges allow beside the locked corners (`benches/crossed.toml`): ff at
+1.71 V and 85 C with passives low (ff_lowv), ss at 1.71 V and -40 C with passives low
+(ss_rclow), and ff at 1.89 V and 85 C with passives high (ff_rchigh). The run of commit
+e268903 (schematic of sampler, cdac, refcap and sar_logic, extracted comparator and
+selector) met every row there:
+
+| bench and row | ff_lowv | ss_rclow | ff_rchigh |
+|---|---|---|---|
+| convert: worst code error (function rows, at most 1 LSB) | 1 LSB | 1 LSB | 0 LSB |
+| convert: power (at most 2 mW) | 0.90 mW | 0.82 mW | 1.14 mW |
+| startup: booster cycles (at most 3) | 1 | 2 | 1 |
+| rdymargin: RDY after the decision (at least 100 ps) | 131 ps | 174 ps | 114 ps |
+| rdymargin: RDY errors (0) | 0 | 0 | 0 |
+| stress: worst sampler device voltage (at most 1.98 V) | 1.772 V | 1.809 V | 1.950 V |
+| selector: wrong or double firings (0) | 0 | 0 | 0 |
+| logicsim: table errors (0) | 0 | 0 | 0 |
+| dacstep: top-plate parasitic of the DAC | 16.4% | 16.3% | 10.4% |
+| dacstep: MSB step to 6.25 mV | 300 ps | 450 ps | 300 ps |
+
+Nothing failed at the crossings. The passives decide the top-plate parasitic's share of the
+DAC (16.3% at ss with low passives), so full scale follows the cap corner rather than the
+transistors (design notes, Whole converter).
+
+## Test-mode trip run at ss
+
+`make trip-ss` runs the trip bench at ss on both seeds (review case 10). The run of commit
+994fc40 gave a worst trip error of 0.29 mV (seed 1) and 0.47 mV (seed 2) against 6.25 mV,
+about 130 s of CPU per slice.
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, as
-well as ngspice, Yosys (with read_slang), Icarus Verilog, Python 3 with numpy, scipy and
-pytest, and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
-`signoff run signoff/lasar.toml` is signed off. Until then every open item is listed in
+well as ngspice, Magic, Netgen, KLayout, Yosys (with read_slang), Icarus Verilog, Python 3
+with numpy, scipy and pytest, and the SKY130 PDK under `$PDK_ROOT`. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off. Until then every open item is listed in
 `signoff/pending`, which CI prints.
 
 | command | what it does |
 |---|---|
+| `make layout` | builds the comparator and clock selector GDS from their Magic scripts into `build/layout/` |
 | `make sim` | converts an eight-step ramp on lasar_core at typical and prints the codes |
-| `make test` | everything CI runs: regenerates the decks and the test_ctrl netlist and checks them against the committed ones, the Python tests, the test_ctrl testbench in Icarus, and `signoff run signoff/lasar.toml` |
+| `make test` | everything CI runs: regenerates the decks and the test_ctrl netlist and checks them against the committed ones, the Python tests, the test_ctrl testbench in Icarus, and `signoff run -j 8` on `signoff/clksel.toml`, `signoff/comparator.toml` and `signoff/lasar.toml` |
+| `make crossed` | the crossed corners above (outside CI) |
+| `make trip-ss` | the trip bench at ss (outside CI) |
 
 `make plots` redraws the datasheet's conversion plot from the last sign-off run and needs
-matplotlib, which CI does not install. `.ci/run` installs what it needs and runs `make test`.
+matplotlib, which CI does not install. `scripts/layout_png.py` draws the layout pictures
+with KLayout's Python module. `.ci/run` installs what it needs and runs `make test`.
 
 ## Ports
 
@@ -107,23 +177,28 @@ describes each port, the conversion sequence and the TDO frame.
 | refcap | VREFP VREFN VSS |
 | comparator | VDD VSS CK INP INN OUTP OUTN RDY |
 | clksel | VDD VSS CLK RDYa RDYb OUTPa OUTPb RDYx RDYy START STOP TEST TSa TSb CKx CKy |
-| sar_logic | VDD VSS CLK D1..D4 RDY1..RDY4 TEST TS1..TS4 B1_5..B4_0 Q5..Q0 DONE STOP START STARTB STOPB |
+| sar_logic | VDD VSS CLK D1..D4 N1..N4 RDY1..RDY4 TEST TS1..TS4 B1_5..B4_0 Q5..Q0 DONE STOP START STARTB STOPB |
 | test_ctrl | VDD VSS TEST TSEL1 TSEL0 TCK RST_N DONE Q5..Q0 TS1..TS4 TDO |
 
 In clksel, a and b are the deciding pair's hypothesis-1 and hypothesis-0 slices, x and y
-the slices that it clocks, and TSa and TSb select x or y in test mode. sar_logic drives two
-start and stop pairs: START and STOP go to clksel_ba, which clocks slices 1 and 2, and
-STARTB = START and TEST and (TS3 or TS4) with STOPB go to clksel_ab, which clocks slices 3
-and 4. STOP is K5 in normal mode, so clksel_ba ignores the d6 decision with a whole bit of
-margin, and K6 (DONE) in test mode.
+the slices that it clocks, and TSa and TSb select x or y in test mode. In sar_logic D1 to D4
+are the comparators' OUTP and N1 to N4 their OUTN. Each DAC bit is one set/reset stage that
+the pointer enables and the deciding slice's OUTP or OUTN, qualified by its RDY, writes, so
+no flip-flop lies between a decision and a DAC bit. sar_logic drives two start and stop
+pairs: START and STOP go to clksel_ba, which clocks slices 1 and 2, and STARTB = START and
+TEST and (TS3 or TS4) with STOPB go to clksel_ab, which clocks slices 3 and 4. STOP is K4 in
+normal mode, which rises between the selector pulses of d4 and d6, so clksel_ba ignores the
+d6 decision, and DONE in test mode.
 
 ## Files
 
 | path | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block; `test_ctrl.spice` is generated from `rtl/test_ctrl.sv` |
-| `benches/` | ngspice decks and the command benches (`ramp.py`, `trip.py`); `conversion.py` writes the conversion decks |
-| `lasar/` | code-dump reader, ramp checks, firing-order and residue checks, worst-slice pick |
-| `rtl/`, `tb/`, `scripts/` | test-mode logic, its Icarus testbench, synthesis and SPICE conversion |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review table and design notes |
+| `layout/` | Magic Tcl scripts that draw the comparator and the clock selector from the kit's device generators |
+| `benches/` | ngspice decks and the command benches (`ramp.py`, `trip.py`); `conversion.py` writes the conversion decks, `scripts/logicsim_bench.py` the sar_logic bench; `crossed.toml` and `sim.toml` hold the runs outside CI |
+| `lasar/` | code-dump reader, ramp checks, firing-order, loop and residue checks, CPU-time reader, worst-slice pick |
+| `rtl/`, `tb/`, `scripts/` | test-mode logic, its Icarus testbench, synthesis and SPICE conversion, the deck generators and the pictures |
+| `signoff/` | sign-off configurations (`lasar.toml`, and `comparator.toml` and `clksel.toml` of kind analog on the drawn cells), the locked limits and the pending list |
+| `tests/` | Python tests, `tests/faults/` with the planted faults |
+| `doc/` | datasheet, design review table, design notes and the pictures |

@@ -3,10 +3,10 @@
 lasar converts a differential input of 1.6 Vppd into a 6-bit code at 40 MS/s. The input is
 sampled by a bootstrapped switch pair onto four capacitive DACs, and four StrongArm
 comparators decide the bits in look-ahead order, so that each bit takes one comparator
-decision and one clock-selector delay. Every figure on this page is from schematic
-simulation in ngspice with the SKY130 models (no layout exists yet), and each names the bench
-that made it. Figures from the sign-off run name that run; block figures come from the block
-benches run one corner at a time with `signoff sim`.
+decision and one clock-selector delay. Every figure on this page is from transistor-level
+simulation in ngspice with the SKY130 models, with the comparator and the clock selector
+extracted from their layouts (capacitance only) and the other blocks from their schematics,
+and each names the bench and the run that made it.
 
 ## Operating conditions
 
@@ -18,12 +18,15 @@ benches run one corner at a time with `signoff sim`.
 | CLK | high = track, 25% duty (6.25 ns at 40 MS/s) |
 | input common mode | 0.9 V |
 | full scale | 1.6 Vppd, LSB 25 mV |
-| VREFP - VREFN | 0.867 V, centred on 0.9 V |
+| VREFP - VREFN | 0.894 V, centred on 0.9 V |
 
-The reference span is 0.8 V times (DAC total + top-plate parasitic) / DAC total. The
-schematic's top-plate parasitic is 8.4% of the DAC total at tt (6.8% at ss, 10.3% at ff,
-`dacstep` bench), so the span is 0.867 V. It will be taken again from the extracted
-parasitic once the layout exists.
+The reference span is 0.8 V times (DAC total + top-plate parasitic) / DAC total. With the
+extracted comparator the top-plate parasitic is 12.9% of the DAC total at tt, 10.3% at ss
+and 16.4% at ff (`dacstep` bench, `signoff sim` at each corner on commit 3180445). It is
+mostly the comparator's input capacitance, which does not follow the MIM capacitors' corner,
+so full scale moves with it: with the span fixed at 0.894 V (11.75%) full scale is 1.621
+Vppd at ss, 1.584 Vppd at tt and 1.537 Vppd at ff. The span keeps code 63 within a full-scale
+ramp at ss and every code centre of the convert bench within 1 LSB at ff.
 
 ## Ports
 
@@ -61,13 +64,15 @@ slices of the deciding pair for the bit after. DONE rises with the sixth decisio
 
 ![One conversion at tt](conversion.png)
 
-The figure (settle bench at tt, schematic, from the CI sign-off run, drawn by `make plots`)
+The figure (settle bench at tt, extracted comparator and selector, from the CI sign-off run
+of commit 3180445, drawn by `make plots`)
 shows the four residues and clocks for an input of -12.5 mV (code 31). Slices 3 and 4 take
 their hypotheses at START, comparator 1 decides d1 = 0 and fires slice 4, and from then on
 each firing finds its residue already settled.
 
-A conversion cut off by the next track phase leaves the bits decided so far in D[5:0] and
-older bits below them. DONE does not rise for it.
+A conversion cut off by the next track phase does not reach D[5:0], which keep the code of
+the conversion before, and DONE does not rise for it: the code registers load only on the
+sixth decision.
 
 ## Test mode
 
@@ -90,60 +95,70 @@ least twice within 23 TCK cycles. A late acknowledge of a cancelled request is d
 
 ## Block figures
 
-From the block benches run one corner at a time with `signoff sim` (schematic).
+From the block benches run at each corner with `signoff sim` on commit 3180445 (comparator
+and dacstep) and from the CI sign-off run of that commit (the others). The comparator is
+extracted and loaded as in the core: the sar_logic gates, the selector inputs and the wire
+that one slice drives.
 
 | block | figure | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| sampler | track resistance, worst of 0.5 V and 1.3 V input | 167 ohm | 173 ohm | 180 ohm | dacstep |
-| sampler | full-scale step to 3 mV | 1.68 ns | 2.18 ns | 1.40 ns | dacstep |
-| sampler | CLK fall to boosted gate off | 90 to 150 ps | 170 to 190 ps | 120 to 130 ps | dacstep and stress waveforms |
-| cdac | MSB step to 6.25 mV | 390 ps | 620 ps | 280 ps | dacstep |
-| cdac | top-plate parasitic | 8.4% | 6.8% | 10.3% | dacstep |
-| refcap | capacitance at 0.9 V | 166 pF | 170 pF | 162 pF | ac check run while sizing, not a committed bench |
-| comparator | CK to RDY at about 1 LSB | 563 ps | 738 ps | 463 ps | comparator |
-| comparator | energy per decision | 278 fJ | 202 fJ | 319 fJ | comparator |
-| comparator | residual kickback | 0.25 mV | 0.64 mV | 0.32 mV | comparator |
-| comparator | input capacitance, evaluate | 48 fF | 48 fF | 48 fF | comparator |
-| comparator | hysteresis | 0.48 mV | | | comparator |
-| clksel | set to CK rise | 438 ps | 578 ps | 357 ps | selector |
-| clksel | digital loop (RDY to the same pair's next firing) | 1.37 ns | 1.80 ns | 1.12 ns | selector |
-| clksel | test-mode settle delay | 0.94 ns | 1.22 ns | 0.76 ns | selector |
-| sar_logic | RDY to DAC bit | 1.00 ns | 1.40 ns | 0.82 ns | logicsim |
-| sar_logic | CLK fall to START | 465 ps | 645 ps | 385 ps | logicsim |
+| sampler | track resistance, worst of 0.5 V and 1.3 V input | 168 ohm | 174 ohm | 180 ohm | dacstep |
+| sampler | full-scale step to 3 mV | 1.59 ns | 2.02 ns | 1.33 ns | dacstep |
+| cdac | MSB step to 6.25 mV | 340 ps | 510 ps | 260 ps | dacstep |
+| cdac | top-plate parasitic | 12.9% | 10.3% | 16.4% | dacstep |
+| cdac | DAC DNL from unit mismatch, worst of 10 seeds | 0.027 LSB | | | dacunits |
+| comparator | CK to RDY at about 1 LSB | 579 ps | 890 ps | 441 ps | comparator |
+| comparator | CK to RDY at full scale | 447 ps | 600 ps | 360 ps | comparator |
+| comparator | energy per decision, with its loads | 1.08 pJ | 0.95 pJ | 1.27 pJ | comparator |
+| comparator | residual kickback | 0.003 mV | 0.000 mV | 0.009 mV | comparator |
+| comparator | input capacitance, precharge and evaluate | 29.5 and 58.9 fF | 29.1 and 58.8 fF | 30.0 and 59.2 fF | comparator |
+| comparator | offset sigma, 30 seeds | 3.61 mV | | | offset |
+| comparator | top-plate drift through 20 ns of precharge | 0.023 mV | 0.188 mV | 0.004 mV | drift |
+| clksel | RDY to the fired CK, loaded by a comparator | 379 ps | 493 ps | 315 ps | clkseldelay (`signoff/clksel.toml`) |
+| clksel | digital loop (RDY to the same pair's next firing) | 1.09 ns | 1.41 ns | 0.89 ns | selector |
+| clksel | test-mode settle delay | 1.47 ns | 1.93 ns | 1.19 ns | selector |
+| sar_logic | RDY to DAC bit | 320 ps | 390 ps | 265 ps | logicsim |
+| sar_logic | CLK fall to START | 500 ps | 660 ps | 410 ps | logicsim |
 
-Several block budgets of the plan are missed: the comparator's decision time (300 ps),
-energy (60 fJ) and evaluate-state input capacitance (35 fF), the selector's logic delay
-(150 ps) and sar_logic's RDY-to-DAC delay (350 ps). The analog loop is therefore longer than
-0.7 times the digital loop at every corner, which the residue errors below show at ss.
+The plan's block budgets that are missed: the comparator's offset sigma (2.5 mV, the limit
+is 4 mV), its decision time (300 ps at 1 LSB), its energy (60 fJ, here with its loads) and
+its evaluate-state input capacitance (35 fF), the selector's logic delay (150 ps plus the
+loop rule's delay), and the MSB step at ss (0.5 ns). sar_logic meets its RDY-to-DAC budget
+(350 ps at tt, 600 ps at ss).
 
 ## Converter figures
 
-From the sign-off run of CI (`signoff run -j 4 signoff/lasar.toml`), schematic.
+From the CI sign-off run of commit 3180445 (`signoff run -j 8 signoff/lasar.toml`).
 
 | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| worst code error, 16 code centres | 1 LSB | 0 | 0 | 1 | convert |
-| power at 40 MS/s | 2 mW | 0.60 mW | 0.54 mW | 0.70 mW | convert |
+| worst code error, 16 code centres | 1 LSB | 1 | 0 | 1 | convert |
+| power at 40 MS/s | 2 mW | 0.96 mW | 0.85 mW | 1.11 mW | convert |
 | 128-step ramp: missing codes | 0 | 0 | 0 | 0 | ramp |
 | 128-step ramp: falling steps | 0 | 0 | 0 | 0 | ramp |
-| worst residue error at a firing | 6.25 mV | 9.5 mV | 68.8 mV | 10.5 mV | settle |
-| comparator offset sigma, 30 seeds | 4 mV | 2.57 mV | | | offset |
-| trip point against the same comparator's offset, worst of 4 slices and 2 seeds | 6.25 mV | 0.80 mV | | | trip (signoff sim, tt) |
+| worst residue error at a firing | 6.25 mV | 1.87 mV | 1.97 mV | 1.65 mV | settle |
+| analog loop over digital loop | 0.7 | 0.635 | 0.732 | 0.590 | settle |
+| trip point against the same comparator's offset, worst of 4 slices and 2 seeds | 6.25 mV | 0.35 mV | 0.47 mV | | trip (ss: make trip-ss) |
 | booster cycles after power-up | 3 | 1 | 2 | 1 | startup |
 | worst sampler device voltage | 1.98 V | 1.873 V | 1.809 V | 1.950 V | stress |
-| RDY after the decision | 100 ps | 146 ps | 192 ps | 118 ps | rdymargin |
-| test mode, worst code error | 0 | 0 | 1 | 0 | testconv |
-| test mode, worst residue error | 6.25 mV | 4.5 mV | 7.0 mV | 4.8 mV | testconv |
-| 80 MS/s worst code error | 1 LSB | 0 | | | convert80 |
-| test-mode over look-ahead conversion time | 1.6 | 1.87 | | | speedup |
+| RDY after the decision | 100 ps | 136 ps | 174 ps | 114 ps | rdymargin |
+| test mode, worst code error at codes 5, 21, 42 and 58 | 0 | 0 | 0 | 1 | testconv |
+| test mode, worst residue error | 6.25 mV | 0.35 mV | 0.35 mV | 0.35 mV | testconv |
+| 80 MS/s worst code error | 1 LSB | 1 | | | convert80 |
+| test-mode over look-ahead conversion time | 1.6 | 2.44 | | | speedup |
 
 The residue error is measured against the top-plate charge held at the end of sampling,
-less a fitted step per code. At tt and ff the worst firings are on slice 3 at a full-scale
-input, late in the conversion. At ss slice 2 has not settled after the d1 = 0 MSB step.
+less a fitted step per code. The code errors at tt and ff are outward, from the full-scale
+spread above; at ff the two outer test-mode codes read one LSB outward.
 
 ## Known limits
 
+- At ss the d1 = 0 step's analog loop is 0.73 of the digital loop, above the plan's 0.7.
+  Its residue still settles to within 2 mV before every firing (settle bench).
+- Full scale moves with the top-plate parasitic: 1.621, 1.584 and 1.537 Vppd at ss, tt
+  and ff with the fixed span, so codes near the ends read one LSB outward at ff.
 - The cut-off bound of one LSB holds only when the pending decision is the slow one. A late
   d1 just before the cut-off can leave a code 16 LSB away, which needs about 11 ns of
   metastability.
-- No figure here is from an extracted layout.
+- The sampler, the DACs, the reference capacitor and sar_logic are not drawn; their figures
+  are from the schematics, with estimated wire loads between blocks.

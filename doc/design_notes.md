@@ -206,13 +206,13 @@ from schematic simulation unless a note says extracted.
     weights 8 to 1 cut the step from 515 to 455 ps; doubling every stage of the chain gave
     415 ps, and doubling the drivers alone 615 ps, because their gates then slewed slower.
 
-- **Loop ratio 0.74 at ss after three rounds (best figure; `loop_ratio` stays open at ss).**
+- **Loop ratio 0.73 at ss after three rounds (best figure; `loop_ratio` stays open at ss).**
   The analog loop at ss is the d1 = 0 step: 0.42 ns from RDY to the DAC bits in sar_logic
   (the specification's budget is 0.6 ns) and 0.62 ns from the bits to a residue within
   6.25 mV, against a digital loop of 1.41 ns. Attempt 1 doubled the two top drivers (0.99),
   attempt 2 gave every weight the MSB's time constant (0.76), attempt 3 doubled the split
-  stage of weights 8 to 1 (0.74; settle runs, extracted comparator and selector). tt and ff
-  are at 0.61 and 0.59. On the step bench no driver or gate-stage size brought the step
+  stage of weights 8 to 1 (0.74; settle runs, extracted comparator and selector; 0.732 in the
+  CI run of commit 3180445 with the final span). tt and ff are at 0.64 and 0.59 there. On the step bench no driver or gate-stage size brought the step
   below 0.41 ns at ss: with the gates settled the bottom plates still ramp for about 0.4 ns,
   because a driver whose gate swings from rail to rail while its source sits on a reference
   is off in both halves for the middle 0.4 V of its gate's swing, and each bit's bottom
@@ -242,6 +242,13 @@ from schematic simulation unless a note says extracted.
 - **Trip bisection read the wrong bit.** Each step read OUTP at the end of the step, but the
   slice goes on to later bits within the step, so every step read a later decision and the
   search ran to the end of its range. The step now reads d1 from the D5 output.
+
+- **CI 1.4 minutes over its 45 minutes.** The first whole run with the extracted cells on a
+  clean clone took 46.4 minutes and 262 minutes of CPU. The sign-off of lasar took 37.5
+  minutes although its runs hold about 32 minutes of the 8 cores, because signoff starts
+  runs in row order and the three test-mode runs (10 minutes each) started 25 minutes in
+  and ended last; the planted fault's rerun of the convert bench adds 8 minutes on one core.
+  The rows of the longest benches now come first.
 
 ## Integrator settings
 
