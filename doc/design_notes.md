@@ -248,7 +248,14 @@ from schematic simulation unless a note says extracted.
   minutes although its runs hold about 32 minutes of the 8 cores, because signoff starts
   runs in row order and the three test-mode runs (10 minutes each) started 25 minutes in
   and ended last; the planted fault's rerun of the convert bench adds 8 minutes on one core.
-  The rows of the longest benches now come first.
+  The rows of the longest benches now come first, and the next clean-clone run (commit
+  64f9c7b) took 39.0 minutes and 256 minutes of CPU, with the sign-off of lasar at 31.4.
+- **CPU per conversion above 20 s in CI only.** The convert bench at tt printed 14.8 s per
+  conversion with seven runs on the eight cores, but 21.3 and 20.3 s in the two CI runs,
+  where the ramp's and the trip bench's own runs beside signoff's put up to 13 ngspice runs
+  on the eight cores. The figure is CPU time, which grows when runs share cores. Fewer
+  slots for the command benches would keep the cores unshared but would make the ramp the
+  whole run's critical path, so the slots stay and the README gives both figures.
 
 ## Integrator settings
 
