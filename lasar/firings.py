@@ -41,11 +41,19 @@ def read_table(path):
     return {name.lower(): data[:, column] for column, name in enumerate(names)}
 
 
-def vector(table, name):
+def vector_key(table, name):
+    """The key under which the table holds a vector, bare or as v(name), else None."""
     for key in (name, f"v({name})"):
         if key in table:
-            return table[key]
-    raise WaveformError(f"no vector {name}")
+            return key
+    return None
+
+
+def vector(table, name):
+    key = vector_key(table, name)
+    if key is None:
+        raise WaveformError(f"no vector {name}")
+    return table[key]
 
 
 def crossings(time, values, level, rising):
@@ -91,12 +99,12 @@ def test_slice_at(table, at, half):
 
     lasar_core benches carry TS1..TS4, whole-lasar benches TSEL1 and TSEL0.
     """
-    if "test" not in table and "v(test)" not in table:
+    if vector_key(table, "test") is None:
         return 0
     time = vector(table, "time")
     if sample(time, vector(table, "test"), at) < half:
         return 0
-    if "ts1" in table or "v(ts1)" in table:
+    if vector_key(table, "ts1") is not None:
         chosen = [k for k in SLICES if sample(time, vector(table, f"ts{k}"), at) > half]
         if len(chosen) != 1:
             raise WaveformError(f"test mode with slices {chosen} selected at {at:.3e} s")
@@ -238,7 +246,7 @@ def analyse(table, dac_bits="xcore.b{slice}_{bit}", tops="xcore.top{side}{slice}
     residue = {k: vector(table, tops.format(side="p", slice=k))
                - vector(table, tops.format(side="n", slice=k)) for k in SLICES}
 
-    with_gates = all(name in table or f"v({name})" in table for name in gates)
+    with_gates = all(vector_key(table, name) is not None for name in gates)
     records, firing_errors, points, margins, conversions = [], 0, [], [], []
     for index, (start, end) in enumerate(windows(table, half)[skip:]):
         strobe = end - 0.3e-9
@@ -279,14 +287,13 @@ def analyse(table, dac_bits="xcore.b{slice}_{bit}", tops="xcore.top{side}{slice}
 
     analog, digital, settle = [], [], []
     names = {"rdy": rdys, "start": start_node}
-    if all(name in table or f"v({name})" in table
+    if all(vector_key(table, name) is not None
            for name in [rdys.format(slice=k) for k in SLICES] + [start_node]):
         final = {point[6]: point[4] - step * point[3] for point in points}
         analog, digital, settle = loops(table, conversions, residue, final, names,
                                         LOOP_BAND, half)
     normal, test = [], []
-    if all(enables.format(bit=n) in table or f"v({enables.format(bit=n)})" in table
-           for n in range(1, 7)):
+    if all(vector_key(table, enables.format(bit=n)) is not None for n in range(1, 7)):
         normal, test = pointer_margins(table, conversions, rdys, enables, half)
     return {"firing_errors": firing_errors, "residue_error_mv": 1e3 * worst[0],
             "start_margin_ps": 1e12 * min(margins) if margins else None,

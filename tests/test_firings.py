@@ -119,12 +119,19 @@ def test_no_residue_figure_without_firings(tmp_path, capsys):
     assert "residue_error_mv" not in out
 
 
-def test_slice_under_test_from_slice_selects():
-    table = one_conversion(order=[2] * 6)
+def conversion_in_test_mode(slice_under_test=2):
+    """One conversion decided by one slice alone, with TEST and its slice select high."""
+    table = one_conversion(order=[slice_under_test] * 6)
     time = table["time"]
     table["test"] = np.full_like(time, VDD)
     for k in firings.SLICES:
-        table[f"ts{k}"] = np.full_like(time, VDD if k == 2 else 0.0)
+        table[f"ts{k}"] = np.full_like(time, VDD if k == slice_under_test else 0.0)
+    return table
+
+
+def test_slice_under_test_from_slice_selects():
+    table = conversion_in_test_mode()
+    time = table["time"]
     assert firings.test_slice_at(table, 7e-9, VDD / 2) == 2
     assert firings.analyse(table)["firing_errors"] == 0
     table["ts4"] = np.full_like(time, VDD)
@@ -164,11 +171,7 @@ def test_loops_take_the_longest_analog_and_shortest_digital():
 
 
 def test_settle_path_in_test_mode():
-    table = one_conversion(order=[2] * 6)
-    table["test"] = np.full_like(table["time"], VDD)
-    for k in firings.SLICES:
-        table[f"ts{k}"] = np.full_like(table["time"], VDD if k == 2 else 0.0)
-    result = firings.analyse(table)
+    result = firings.analyse(conversion_in_test_mode())
     assert result["settle_path_ps"] == pytest.approx(1100, abs=5)
     assert result["digital_loop_ps"] is None
 
@@ -208,11 +211,8 @@ def test_missing_enable_fails():
 
 
 def test_step_margin_in_test_mode():
-    table = one_conversion(order=[2] * 6)
+    table = conversion_in_test_mode()
     time = table["time"]
-    table["test"] = np.full_like(time, VDD)
-    for k in firings.SLICES:
-        table[f"ts{k}"] = np.full_like(time, VDD if k == 2 else 0.0)
     falls = [8e-9 + 1.5e-9 * j + 1.0e-9 for j in range(6)]
     table["xcore.xlogic.en1"] = np.where(time > 7e-9, VDD, 0.0)
     for n in range(2, 7):
