@@ -42,8 +42,7 @@ proc inverter {in out l {wp 0.84} {wn 0.42}} {
     return [list [list VDD $in $out] [list VSS $in $out] $wp $wn $l]
 }
 # cx2 is wider than the other stages because it drives the set gate
-foreach i {2 3 4 5} {
-    set l [lindex [list $lsel $lsel 0.15 0.35 0.35] [expr {$i - 1}]]
+foreach i {2 3 4 5} l [list $lsel 0.15 0.35 0.35] {
     set w [expr {$i == 2 ? {1.26 0.63} : {0.84 0.42}}]
     dict set gates cx$i [inverter cx[expr {$i - 1}] cx$i $l {*}$w]
     dict set gates cy$i [inverter cy[expr {$i - 1}] cy$i $l {*}$w]

@@ -44,6 +44,23 @@ proc via12 {x y} {
     via2 $x $y
 }
 
+# two metal2 runs that swap sides at x = 0: the first runs along y1 from x1 to the centre,
+# jogs on metal1 to y2 and runs on to x2; the second runs along y3 from x3 to the centre,
+# steps over the jog on metal3 to y4 and runs on to x4 (x3 on the left, x4 on the right)
+proc crossing {y1 x1 y2 x2 y3 x3 y4 x4} {
+    hwire metal2 $y1 $x1 0
+    via1 0 $y1
+    vwire metal1 0 $y1 $y2 0.13
+    via1 0 $y2
+    hwire metal2 $y2 0 $x2
+    hwire metal2 $y3 $x3 -0.6
+    via2 -0.6 $y3
+    area metal3 -0.765 [expr {$y3 - 0.15}] 0.765 [expr {$y3 + 0.15}]
+    vwire metal3 0.6 $y3 $y4 0.165
+    via2 0.6 $y4
+    hwire metal2 $y4 0.6 $x4
+}
+
 proc bridge {y x1 x2} {
     area metal1 [expr {$x1 - 0.115}] [expr {$y - 0.18}] [expr {$x2 + 0.115}] [expr {$y + 0.18}]
 }
@@ -177,18 +194,8 @@ foreach {x net} {-2.05 INP 2.05 INN} {
     hwire metal2 $gtrack(top) $px [expr {$x < 0 ? -6.2 : 6.2}]
 }
 padvia 1.24 $gtrack(hi)
-hwire metal2 $gtrack(hi) 1.24 0
-via1 0 $gtrack(hi)
-vwire metal1 0 $gtrack(hi) $gtrack(lo) 0.13
-via1 0 $gtrack(lo)
-hwire metal2 $gtrack(lo) 0 -6.2
 padvia -1.24 $gtrack(hi)
-hwire metal2 $gtrack(hi) -1.24 -0.6
-via2 -0.6 $gtrack(hi)
-area metal3 -0.765 [expr {$gtrack(hi) - 0.15}] 0.765 [expr {$gtrack(hi) + 0.15}]
-vwire metal3 0.6 $gtrack(hi) $gtrack(lo) 0.165
-via2 0.6 $gtrack(lo)
-hwire metal2 $gtrack(lo) 0.6 6.2
+crossing $gtrack(hi) 1.24 $gtrack(lo) -6.2 $gtrack(hi) -1.24 $gtrack(lo) 6.2
 foreach {x net} {-6.2 INP 6.2 INN} {
     foreach y [list $gtrack(lo) $gtrack(top)] {via2 $x $y}
     vwire metal3 $x $gtrack(lo) $gtrack(top) 0.15
@@ -358,17 +365,7 @@ foreach side {1 -1} {
         via1 [expr {$x * $side}] $ch1(b)
     }
 }
-hwire metal2 $ch1(a) -2.5 0
-via1 0 $ch1(a)
-vwire metal1 0 $ch1(a) $ch1(b) 0.13
-via1 0 $ch1(b)
-hwire metal2 $ch1(b) 0 1.5
-hwire metal2 $ch1(b) -1.5 -0.6
-via2 -0.6 $ch1(b)
-area metal3 -0.765 [expr {$ch1(b) - 0.15}] 0.765 [expr {$ch1(b) + 0.15}]
-vwire metal3 0.6 $ch1(a) $ch1(b) 0.165
-via2 0.6 $ch1(a)
-hwire metal2 $ch1(a) 0.6 2.5
+crossing $ch1(a) -2.5 $ch1(b) 1.5 $ch1(b) -1.5 $ch1(a) 2.5
 
 # logic tracks over P2 and N2
 tracks [list \
