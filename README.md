@@ -35,8 +35,8 @@ reference capacitor and sar_logic are simulated from their schematics.
 
 Every figure in the first two tables comes from a whole `.ci/run` on a clean clone of
 commit 3180445 with an empty HOME (`make test`, which runs `signoff run -j 8` on the three
-configurations). A second such run, of commit 64f9c7b (rows reordered, no circuit changed),
-printed the same figures. Each run ended SIGNOFF PASS for `signoff/comparator.toml` and
+configurations). Two more such runs, of commits 64f9c7b (rows reordered) and 02a9d8a (code
+tidied, the drawn cells' GDS unchanged on every layer), printed the same figures. Each run ended SIGNOFF PASS for `signoff/comparator.toml` and
 `signoff/clksel.toml` and SIGNOFF OPEN for `signoff/lasar.toml`, whose open rows are all
 listed in `signoff/pending`. Each figure is from the transistors: the comparator and the
 clock selector are their extracted layouts (capacitance only), and the sampler, the DACs,
@@ -100,17 +100,20 @@ comparator covers 520 um2 and the clock selector 1,093 um2. The planted layout f
 | run | figure | budget |
 |---|---|---|
 | MOSFETs in lasar_core (schematic count: sampler 40, refcap 8, cdac 4 x 56, comparator 4 x 50, clksel 2 x 160, sar_logic 746) | 1,538 | 1,600 |
-| CPU per conversion at tt (`convert`, 16 conversions and the warm-up, trapezoidal rule), CI run of 64f9c7b, up to 13 ngspice runs sharing the 8 cores | 20.3 s | 20 s |
+| CPU per conversion at tt (`convert`, 16 conversions and the warm-up, trapezoidal rule), CI run of 02a9d8a, up to 13 ngspice runs sharing the 8 cores | 12.2 s | 20 s |
+| the same, CI run of 64f9c7b | 20.3 s | 20 s |
 | the same, CI run of 3180445 | 21.3 s | 20 s |
 | the same in `signoff sim signoff/lasar.toml testconv convert --corner tt,ss,ff` on commit 994fc40, 7 runs on the 8 cores | 14.8 s | 20 s |
 | ramp per corner (8 segments of 16 conversions, trapezoidal rule), CI run of 64f9c7b | about 42 min of CPU, so about 5.5 min on 8 cores of its own; 16 to 29 min of wall time beside the other benches | 15 min |
-| whole CI on 8 cores (`.ci/run` on a clean clone, empty HOME), run of 64f9c7b | 39.0 min, 256 min of CPU (sign-off of lasar 31.4 min, its planted fault 6.9 min) | 45 min |
+| whole CI on 8 cores (`.ci/run` on a clean clone, empty HOME), run of 02a9d8a | 32.3 min, 199 min of CPU (sign-off of lasar 24.4 min) | 45 min |
+| the same, run of 64f9c7b | 39.0 min, 256 min of CPU (sign-off of lasar 31.4 min, its planted fault 6.9 min) | 45 min |
 | the same, run of 3180445 | 46.4 min, 262 min of CPU | 45 min |
 
 A run's CPU seconds grow when more ngspice runs than cores share the machine, as the ramp's
-own runs do beside signoff's: the same conversions cost 14.8 s with the cores not shared,
-and 20.3 to 21.3 s in CI, so the 20 s budget is met only on a machine that is not
-over-subscribed. The ramp takes half of the CPU of CI. signoff starts its runs in row
+own runs do beside signoff's, and it moved between runs of the same circuit on this
+machine: the same conversions cost 14.8 s with the cores not shared, and 12.2, 20.3 and
+21.3 s in the three CI runs, so the 20 s budget holds only when the machine is not
+over-subscribed or otherwise loaded. The ramp takes half of the CPU of CI. signoff starts its runs in row
 order, so the rows whose runs are longest come first in `signoff/lasar.toml`; that took the
 second CI run from 46.4 to 39.0 minutes.
 

@@ -255,7 +255,9 @@ from schematic simulation unless a note says extracted.
   where the ramp's and the trip bench's own runs beside signoff's put up to 13 ngspice runs
   on the eight cores. The figure is CPU time, which grows when runs share cores. Fewer
   slots for the command benches would keep the cores unshared but would make the ramp the
-  whole run's critical path, so the slots stay and the README gives both figures.
+  whole run's critical path, so the slots stay and the README gives the figures. A third
+  CI run (commit 02a9d8a, same circuits and figures) took 32.3 minutes, 199 minutes of CPU
+  and 12.2 s per conversion, so the figure also follows how loaded the machine is.
 
 ## Integrator settings
 
