@@ -38,7 +38,7 @@ module cdac (
       weight[b] = bit_p[b] / total_p + bit_n[b] / total_n;
   end
 
-  // residue
+  // residue, with bits counted from the track code 100000
   always @* begin
     real trial;
     trial = -weight[5];

@@ -1,8 +1,10 @@
 `timescale 1s / 1fs
 
+// PARAMETERS carries no type because Icarus 13 cannot read a string-typed parameter in an
+// expression. Given at run time, +parameters= and +seed= take the place of PARAMETERS and SEED.
 module lasar_model #(
-  parameter        PARAMETERS = "",
-  parameter int    SEED       = 1
+  parameter     PARAMETERS = "",
+  parameter int SEED       = 1
 ) (
   input  logic       CLK,
   input  real        VIN,
@@ -41,16 +43,16 @@ module lasar_model #(
     settle_delay     = values.value("settle_delay");
   end
 
-  // sampling and reference
-  real         held;
-  real         span;
-  wire [4:1]   ck;
-  wire [4:1]   ready;
-  wire [4:1]   decision;
-  wire [23:0]  codes;
-  wire [23:0]  full_step_before;
-  wire [23:0]  full_step_after;
+  real        held;
+  real        span;
+  wire [4:1]  ck;
+  wire [4:1]  ready;
+  wire [4:1]  decision;
+  wire [23:0] codes;
+  wire [23:0] full_step_before;
+  wire [23:0] full_step_after;
 
+  // sampling and reference, one noise stream per block
   sampler sampler (
     .CLK, .VIN, .sample_tau, .sample_noise, .seed(seed * 5), .held
   );

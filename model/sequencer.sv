@@ -94,6 +94,8 @@ module sequencer (
   end
 
   // firing, moves and registers
+  // START fires comparator 1 and sets up DAC3 and DAC4 in the same instant. In test mode
+  // the one slice steps its own DAC, loop_delay after each decision as in normal mode.
   task automatic fire(int n);
     if (n == 1 && !test_mode) codes = look_ahead(0, 1'b0, codes);
     ck[fire_slice[n]] = 1'b1;
