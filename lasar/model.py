@@ -141,7 +141,7 @@ def ideal_parameters(vref_span=0.894, parasitic_fraction=0.1175):
 
 def ideal_code(vin, lsb=0.025):
     """floor(vin / LSB) + 32, clamped to the code range."""
-    code = math.floor(vin / lsb + 1e-9) + 32
+    code = math.floor(vin / lsb) + 32
     return min(max(code, 0), 2**BITS - 1)
 
 
