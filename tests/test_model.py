@@ -124,6 +124,29 @@ def test_sine_is_sampled_at_the_clock_fall(folder):
     assert errors(record).size < 8
 
 
+def test_slow_track_remembers_the_previous_sample(folder):
+    values = model.ideal_parameters()
+    values["sample_tau"] = 2e-9
+    record = convert(folder, values, [0.45, -0.45] * 8)
+    memory = np.exp(-6.25e-9 / values["sample_tau"])
+    held = 0.45 * (1 - memory) / (1 + memory)
+    assert list(record.codes[2:]) == list(ideal_codes([held, -held] * 7))
+
+
+def test_sine_lags_by_the_track_time_constant(folder):
+    values = model.ideal_parameters()
+    values["sample_tau"] = tau = 200e-12
+    period = 25e-9
+    sine = model.Sine(amplitude=0.79, frequency=40e6 * 61 / 256, conversions=256)
+    record = convert(folder, values, sine, period=period)
+    omega = 2 * np.pi * sine.frequency
+    instants = np.arange(256) * period + period / 4
+    gain = sine.amplitude / np.hypot(1, omega * tau)
+    held = gain * np.sin(omega * instants - np.arctan(omega * tau))
+    assert list(record.codes) == list(ideal_codes(held))
+    assert errors(record).size > 32
+
+
 def test_cut_off_gives_the_pending_trial_code(folder):
     # a 2.4 ns window ends every conversion before its last decisions
     vin, _ = ideal_ramp()

@@ -197,7 +197,9 @@ work, so VIN is a `real` port.
 `tests/test_model.py` (part of `make unit`) runs the model with the ideal parameters on a
 128-step full-scale ramp (every code, all equal to floor(vin / LSB) + 32) and on the 64 code
 centres, in test mode on each slice against normal mode at 20 MS/s, and on a sine whose
-printed inputs must match the sampling instants. It checks that an offset of 1 LSB on
+printed inputs must match the sampling instants. With a slow track (2 ns and 200 ps) the
+codes must follow the first-order response, the previous sample's share for alternating
+steps and the gain and phase lag for a sine. It also checks that an offset of 1 LSB on
 comparator 1 moves the midscale transition by 1 LSB, that a missing p-side MSB unit in DAC3
 reads one code low between -25 and -12.5 mV, that a cut-off gives the pending trial code, that
 droop pushes codes outward, that noise follows the seed, and that a missing name, a blank
