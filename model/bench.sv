@@ -72,7 +72,6 @@ module lasar_model_tb;
     string   path;
     string   text;
     realtime track;
-    realtime sample_time;
     real     sampled;
 
     // source
@@ -94,7 +93,8 @@ module lasar_model_tb;
     period = number_plusarg("period", period);
     if (period <= 0.0) $fatal(1, "+period= must be positive");
     void'($value$plusargs("slice=%d", slice));
-    if (slice < 0 || slice > 4) $fatal(1, "+slice=%0d is not 0 (normal mode) or a slice 1 to 4", slice);
+    if (slice < 0 || slice > 4)
+      $fatal(1, "+slice=%0d is not 0 (normal mode) or a slice 1 to 4", slice);
     TEST = slice != 0;
     if (slice != 0) TS[slice] = 1'b1;
     track = period / 4.0;
@@ -104,14 +104,13 @@ module lasar_model_tb;
     for (int k = 0; k <= count; k++) begin
       if (k < count) VIN = sine ? wave($realtime) : inputs[k];
       CLK = 1'b1;
-      sample_time = k * period + track;
       if (sine)
         for (int step = 1; step <= SINE_STEPS; step++) begin
           wait_until(k * period + track * step / SINE_STEPS);
           VIN = wave($realtime);
         end
       else
-        wait_until(sample_time);
+        wait_until(k * period + track);
 
       if (k > 0) report(k - 1, sampled);
       if (k == count) break;

@@ -41,7 +41,7 @@ module parameter_file #(
     return side == 0 ? "p" : "n";
   endfunction
 
-  // unit k of a side: bit b holds units 2**b - 1 to 2**(b + 1) - 2, then the dummy
+  // bit b holds units 2**b - 1 to 2**(b + 1) - 2 of a side, and unit 63 is the dummy
   function automatic string unit_name(int slice, int side, int unit);
     int weight = 1;
     if (unit == DUMMY) return $sformatf("unit%0d%sd", slice, side_name(side));
