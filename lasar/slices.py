@@ -1,19 +1,23 @@
 """Per-slice figures of the test mode."""
 
 
-def worst_slice(errors):
-    """The slice with the largest error magnitude, from (slice, error) pairs in any order.
+def worst(pairs, label="slice"):
+    """The pair with the largest figure magnitude, from (number, figure) pairs in any order.
 
-    Ties go to the lowest slice number, so the pick does not depend on arrival order.
+    Ties go to the lowest number, so the pick does not depend on arrival order.
     """
-    pairs = list(errors.items()) if isinstance(errors, dict) else list(errors)
+    pairs = list(pairs.items()) if isinstance(pairs, dict) else list(pairs)
     if not pairs:
-        raise ValueError("no slice to pick from")
+        raise ValueError(f"no {label} to pick from")
     seen = set()
-    for slice_number, error in pairs:
-        if slice_number in seen:
-            raise ValueError(f"slice {slice_number} given twice")
-        seen.add(slice_number)
-        if error != error:
-            raise ValueError(f"slice {slice_number} has no figure")
+    for number, figure in pairs:
+        if number in seen:
+            raise ValueError(f"{label} {number} given twice")
+        seen.add(number)
+        if figure != figure:
+            raise ValueError(f"{label} {number} has no figure")
     return max(pairs, key=lambda pair: (abs(pair[1]), -pair[0]))
+
+
+def worst_slice(errors):
+    return worst(errors, "slice")

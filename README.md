@@ -203,7 +203,7 @@ d6 decision, and DONE in test mode.
 | `cells/` | one hand-written SPICE subcircuit per block; `test_ctrl.spice` is generated from `rtl/test_ctrl.sv` |
 | `layout/` | Magic Tcl scripts that draw the comparator and the clock selector from the kit's device generators |
 | `benches/` | ngspice decks and the command benches (`ramp.py`, `trip.py`); `conversion.py` writes the conversion decks, `scripts/logicsim_bench.py` the sar_logic bench; `crossed.toml` and `sim.toml` hold the runs outside CI |
-| `lasar/` | code-dump reader, ramp checks, firing-order, loop and residue checks, CPU-time reader, worst-slice pick |
+| `lasar/` | code-dump reader, ramp checks, SNDR, DNL and INL, firing-order, loop and residue checks, CPU-time reader, worst-slice and worst-seed pick |
 | `rtl/`, `tb/`, `scripts/` | test-mode logic, its Icarus testbench, synthesis and SPICE conversion, the deck generators and the pictures |
 | `signoff/` | sign-off configurations (`lasar.toml`, and `comparator.toml` and `clksel.toml` of kind analog on the drawn cells), the locked limits and the pending list |
 | `tests/` | Python tests, `tests/faults/` with the planted faults |
