@@ -1,1 +1,1 @@
-"""Measurement code for the lasar converter: code dumps, ramp checks, spectra, linearity and slice picks."""
+"""Measurement code for the lasar converter: code dumps, ramps, spectra, linearity, slice picks."""
