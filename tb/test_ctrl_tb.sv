@@ -115,10 +115,12 @@ module test_ctrl_tb;
   endtask
 
   task automatic check_known(input string when);
-    if ((^{ts1, ts2, ts3, ts4, tdo}) === 1'bx) begin
-      reset_unknowns++;
-      check(1'b0, {"outputs are known ", when});
-    end else check(1'b1, {"outputs are known ", when});
+    int unknown;
+    unknown = (ts1 !== 1'b0 && ts1 !== 1'b1) + (ts2 !== 1'b0 && ts2 !== 1'b1)
+            + (ts3 !== 1'b0 && ts3 !== 1'b1) + (ts4 !== 1'b0 && ts4 !== 1'b1)
+            + (tdo !== 1'b0 && tdo !== 1'b1);
+    reset_unknowns += unknown;
+    check(unknown == 0, {"outputs are known ", when});
   endtask
 
   initial begin
@@ -200,16 +202,20 @@ module test_ctrl_tb;
     check(valid_frames >= 20, $sformatf("%0d valid frames seen", valid_frames));
     check(invalid_frames >= 4, $sformatf("%0d invalid frames seen", invalid_frames));
     check(late_acknowledges > 0, "a cancelled request was acknowledged late");
-    $display("%0d valid frames, %0d invalid frames, %0d late acknowledges, %0d unknown outputs after reset",
-             valid_frames, invalid_frames, late_acknowledges, reset_unknowns);
-    $display("%0d passed, %0d failed", passed, failed);
+    $display("%0d valid frames, %0d invalid frames, %0d late acknowledges",
+             valid_frames, invalid_frames, late_acknowledges);
+    $display("passed = %0d", passed);
+    $display("reset_unknowns = %0d", reset_unknowns);
+    $display("failures = %0d", failed);
     $finish_and_return(failed != 0);
   end
 
   initial begin
     #5ms;
-    $display("FAIL: time-out");
-    $display("%0d passed, %0d failed", passed, failed + 1);
+    check(1'b0, "the bench finished within its time limit");
+    $display("passed = %0d", passed);
+    $display("reset_unknowns = %0d", reset_unknowns);
+    $display("failures = %0d", failed);
     $finish_and_return(1);
   end
 

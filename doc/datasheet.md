@@ -90,8 +90,10 @@ per request:
 
 A frame slot is 32 TCK cycles. The request is raised from cycle 8 once the DONE side is idle,
 the frame is loaded at the end of the slot, and an unacknowledged request is cancelled
-there. The code is captured at the second DONE after the request, so DONE must come at
-least twice within 23 TCK cycles. A late acknowledge of a cancelled request is dropped.
+there. The code is captured at the second DONE after the request, which also acknowledges
+it. The acknowledge reaches TCK through two flip-flops, so it counts only when that DONE comes
+before the third-last TCK rising edge of the slot, and DONE must come at least twice within 21
+TCK cycles of the request. A late acknowledge of a cancelled request is dropped.
 
 ## Block figures
 
