@@ -1,5 +1,6 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 CROSSED_BENCHES := stress startup dacstep rdymargin selector logicsim convert
@@ -8,7 +9,7 @@ CONFIG := signoff/lasar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DECKS := convert convert80 settle testconv speedup shortramp
 
-.PHONY: sim test unit logic decks synth check-generated layout signoff crossed trip-ss pending plots clean
+.PHONY: sim test unit logic decks synth flow check-generated layout signoff crossed trip-ss pending plots clean
 
 sim: layout
 	signoff sim benches/sim.toml shortramp --corner tt | sed -n '/^shortramp/p'
@@ -30,6 +31,9 @@ decks:
 
 synth:
 	TMPDIR=/tmp yosys -q -c scripts/synth_test_ctrl.tcl
+
+flow:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) benches/flow.py
 
 check-generated: decks synth
 	git diff --exit-code -- $(DECKS:%=benches/%.sp) benches/logicsim.sp cells/test_ctrl.spice
