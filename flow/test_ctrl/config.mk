@@ -15,8 +15,8 @@ export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.5
 
-# A conb_1 tie cell beside some cells breaks the npc.2 rule, so every cell is padded by one
-# site on each side whenever the flow legalises.
+# Every cell is padded by one site on each side at each legalisation, because a conb_1 tie
+# cell breaks npc.2 beside some cells.
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # repair

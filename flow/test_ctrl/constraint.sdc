@@ -1,19 +1,15 @@
 current_design test_ctrl
 
 # clocks
-# TCK is used at 10 MHz and constrained at 20 MHz. DONE rises once per conversion, at most
-# at 40 MS/s.
+# TCK is used at 10 MHz and constrained at 20 MHz.
 create_clock -name TCK -period 50 [get_ports TCK]
 create_clock -name DONE -period 25 [get_ports DONE]
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
-# TCK comes from the tester and DONE from the converter, so the two have no phase relation.
-# Every path between them ends in a two-flop synchroniser (seen and acknowledge into TCK), in
-# the seen flop, which samples the request one conversion ahead of the capture, or in the
-# frame, which loads the code only after the acknowledge has passed its synchroniser, while
-# the code register holds still. The reset's release reaches seen and acknowledge while the
-# request is low, so they load their reset value at any DONE edge.
+# TCK comes from the tester and DONE from the converter, and every path between them ends in
+# a two-flop synchroniser, in the seen flop one conversion ahead of the capture, in the frame,
+# which loads the code while it holds still, or in a reset whose release finds the request low.
 set_clock_groups -asynchronous -group TCK -group DONE
 
 set_timing_derate -early 0.95
@@ -23,11 +19,12 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]
 set_load 0.02 [all_outputs]
 
-# The code is valid at the DONE rise and is captured by that same edge, so setup is checked on
-# edge 0 (multicycle 0) and hold on that edge too (multicycle -1). It holds at least through
-# the next track phase (6.25 ns at 40 MS/s), of which 5 ns is taken.
+# D holds through the next track phase (6.25 ns at 40 MS/s), of which 5 ns is taken.
 set_input_delay -clock DONE -max 0 [get_ports {D[*]}]
 set_input_delay -clock DONE -min 5 [get_ports {D[*]}]
+
+# D is captured by the same DONE rise that marks it valid, so setup and hold are both checked
+# on that edge.
 set_multicycle_path -setup 0 -from [get_ports {D[*]}]
 set_multicycle_path -hold -1 -from [get_ports {D[*]}]
 
@@ -36,6 +33,6 @@ set_input_delay -clock TCK -min 0 [get_ports RST_N]
 set_output_delay -clock TCK -max 10 [get_ports TDO]
 set_output_delay -clock TCK -min 0 [get_ports TDO]
 
-# TEST and TSEL are set before a test starts and held through it, so no path from them is
-# timed, and TS1 to TS4 follow from them alone.
+# TEST and TSEL are set before a test and held through it, and TS1 to TS4 follow from them
+# alone.
 set_false_path -from [get_ports {TEST TSEL[*]}]
