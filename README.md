@@ -55,7 +55,8 @@ the reference capacitor and sar_logic are their schematics. The trip figure at s
 | trip_point (trip, 2 seeds, worst slice) | at most 6.25 mV | 0.35 mV | 0.47 mV (make trip-ss) | | met |
 | bootstrap_startup (startup) | at most 3 cycles | 1 | 2 | 1 | met |
 | model_sndr, model_dnl, model_inl, model_agreement | | | | | open, no model yet |
-| logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | | | | | open, not built yet |
+| logic_bench, logic_reset | | | | | open, not built yet |
+| flow_violations, flow_setup_slack, flow_hold_slack (flow) | | | | | not in a CI run yet, see Test-mode logic layout |
 | rate_80msps (convert80, stretch) | at most 1 LSB | 1 LSB | | | met |
 | lookahead_speedup (speedup, stretch) | at least 1.6 | 2.44 | | | met |
 
@@ -149,11 +150,55 @@ transistors (design notes, Whole converter).
 994fc40 gave a worst trip error of 0.29 mV (seed 1) and 0.47 mV (seed 2) against 6.25 mV,
 about 130 s of CPU per slice.
 
+## Test-mode logic layout
+
+`make flow` (`benches/flow.py`) takes test_ctrl through the stock OpenROAD flow for sky130hd
+(OpenROAD-flow-scripts in `$FLOW_HOME`) from synthesis to the routed and filled GDS, and then
+through the flow's own KLayout DRC. The design's flow files are in `flow/test_ctrl/`. They
+are copied with the RTL into a run folder, `build/flow/`, or the bench's folder when signoff
+runs the script as the `flow` bench. The flow repairs at the slow and fast corners, and
+OpenROAD and KLayout run on two threads. The routed layout is then timed with its OpenRCX
+parasitics, one corner per OpenROAD session, at the ss (-40 C, 1.60 V) and ff (-40 C, 1.95 V)
+Liberty with 5% early and late derates. The ss library's 1.60 V lies below the slow
+corner's 1.71 V and the ff library's 1.95 V above the fast corner's 1.89 V. At -40 C, ss
+gave less setup slack and ff less hold slack than the same libraries at 100 C. The flow's
+LVS target fails as installed and is not run, so the layout has no LVS yet.
+
+| clock or port | constraint |
+|---|---|
+| TCK | 50 ns (used at 100 ns) |
+| DONE | 25 ns, one rise per conversion at 40 MS/s |
+| TCK and DONE | asynchronous clock groups |
+| D[5:0] | input delay 0 ns (max) and 5 ns (min) from DONE, setup and hold on the DONE rise that marks it valid |
+| RST_N | input delay 10 ns (max) and 0 ns (min) from TCK |
+| TDO | output delay 10 ns (max) and 0 ns (min) to TCK |
+| TEST, TSEL[1:0] | static, no path timed |
+| all clocks | uncertainty 0.2 ns (setup) and 0.05 ns (hold) |
+
+Figures from the routed layout of test_ctrl, from `signoff sim signoff/lasar.toml flow` on
+commit 28a5258:
+
+| figure | limit | value | row |
+|---|---|---|---|
+| violations after detailed routing, from check_antennas after routing and from the KLayout DRC of the final GDS | 0 in all | 0, 0 and 0 | flow_violations, met |
+| worst setup slack, recovery included, at ss and ff | at least 0 ns | -0.596 and -0.222 ns | flow_setup_slack, open |
+| worst hold slack, removal included, at ss and ff | at least 0 ns | 0.580 and 0.155 ns | flow_hold_slack, met |
+| cells after the flow's synthesis | | 67, 26 of them flip-flops | |
+| wall and CPU time of the script | | 104 s and 126 s | |
+
+Every failing setup path runs from D into the code register. test_ctrl loads D on the same
+DONE rise that marks it valid, so at the pins D must lead DONE by the code flop's setup time
+(0.66 ns for edfxtp_1 at ss), the input buffer (0.22 ns) and the uncertainty (0.2 ns), less
+the DONE tree's insertion delay (0.50 ns). sar_logic gives D only the lead of DONE's slower
+output gate. The capture needs a later strobe, which changes the RTL, so `flow_setup_slack`
+stays open in `signoff/pending`.
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, as
-well as ngspice, Magic, Netgen, KLayout, Yosys (with read_slang), Icarus Verilog, Python 3
-with numpy, scipy and pytest, and the SKY130 PDK under `$PDK_ROOT`. Only a last line of
+well as ngspice, Magic, Netgen, KLayout, Yosys (with read_slang), Icarus Verilog, OpenROAD
+with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, scipy and pytest, and the
+SKY130 PDK under `$PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. Until then every open item is listed in
 `signoff/pending`, which CI prints.
 
@@ -164,6 +209,7 @@ with numpy, scipy and pytest, and the SKY130 PDK under `$PDK_ROOT`. Only a last 
 | `make test` | everything CI runs: regenerates the decks and the test_ctrl netlist and checks them against the committed ones, the Python tests, the test_ctrl testbench in Icarus, and `signoff run -j 8` on `signoff/clksel.toml`, `signoff/comparator.toml` and `signoff/lasar.toml` |
 | `make crossed` | the crossed corners above (outside CI) |
 | `make trip-ss` | the trip bench at ss (outside CI) |
+| `make flow` | test_ctrl through the stock OpenROAD flow, with its violations and slacks (above); signoff runs it as the `flow` bench |
 
 `make plots` redraws the datasheet's conversion plot from the last sign-off run and needs
 matplotlib, which CI does not install. `scripts/layout_png.py` draws the layout pictures
@@ -202,8 +248,9 @@ d6 decision, and DONE in test mode.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block; `test_ctrl.spice` is generated from `rtl/test_ctrl.sv` |
 | `layout/` | Magic Tcl scripts that draw the comparator and the clock selector from the kit's device generators |
-| `benches/` | ngspice decks and the command benches (`ramp.py`, `trip.py`); `conversion.py` writes the conversion decks, `scripts/logicsim_bench.py` the sar_logic bench; `crossed.toml` and `sim.toml` hold the runs outside CI |
+| `benches/` | ngspice decks and the command benches (`ramp.py`, `trip.py`, `flow.py`); `conversion.py` writes the conversion decks, `scripts/logicsim_bench.py` the sar_logic bench; `crossed.toml` and `sim.toml` hold the runs outside CI |
 | `lasar/` | code-dump reader, ramp checks, firing-order, loop and residue checks, CPU-time reader, worst-slice pick |
+| `flow/test_ctrl/` | test_ctrl's flow configuration, its constraints and the timing script of the routed layout |
 | `rtl/`, `tb/`, `scripts/` | test-mode logic, its Icarus testbench, synthesis and SPICE conversion, the deck generators and the pictures |
 | `signoff/` | sign-off configurations (`lasar.toml`, and `comparator.toml` and `clksel.toml` of kind analog on the drawn cells), the locked limits and the pending list |
 | `tests/` | Python tests, `tests/faults/` with the planted faults |
