@@ -176,7 +176,7 @@ LVS target fails as installed and is not run, so the layout has no LVS yet.
 | all clocks | uncertainty 0.2 ns (setup) and 0.05 ns (hold) |
 
 Figures from the routed layout of test_ctrl, from `signoff sim signoff/lasar.toml flow` on
-commit 28a5258:
+commit 94e0b27:
 
 | figure | limit | value | row |
 |---|---|---|---|
@@ -184,7 +184,7 @@ commit 28a5258:
 | worst setup slack, recovery included, at ss and ff | at least 0 ns | -0.596 and -0.222 ns | flow_setup_slack, open |
 | worst hold slack, removal included, at ss and ff | at least 0 ns | 0.580 and 0.155 ns | flow_hold_slack, met |
 | cells after the flow's synthesis | | 67, 26 of them flip-flops | |
-| wall and CPU time of the script | | 104 s and 126 s | |
+| wall and CPU time of the script | | 98 s and 119 s | |
 
 Every failing setup path runs from D into the code register. test_ctrl loads D on the same
 DONE rise that marks it valid, so at the pins D must lead DONE by the code flop's setup time
