@@ -1,4 +1,5 @@
-"""128-step full-scale ramp on lasar_core in eight parallel segments."""
+"""128-step full-scale ramp on lasar_core in eight parallel segments, then the same ramp on the
+model with parameters from this corner's block decks, which run beside the segments."""
 
 import os
 import sys
@@ -7,8 +8,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import blocks as block_decks  # noqa: E402
 from conversion import Conversion, deck, run_decks  # noqa: E402
-from lasar import dump, ramp  # noqa: E402
+from lasar import blocks, dump, linearity, model, ramp  # noqa: E402
 
 STEPS = 128
 SEGMENTS = 8
@@ -37,13 +39,25 @@ def segment_decks(header, netlist, root):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    logs = run_decks(segment_decks(os.environ["SIGNOFF_HEADER"],
-                                   os.environ["SIGNOFF_NETLIST"], os.getcwd()), folder)
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    segments = segment_decks(header, netlist, os.getcwd())
+    logs = run_decks({**segments, **block_decks.parameter_decks(header, netlist, folder)}, folder)
     whole = dump.merge([dump.drop_first(dump.parse(logs[name], source=name))
-                        for name in sorted(logs)])
+                        for name in sorted(segments)])
     (folder / "ramp_codes.txt").write_text(dump.text(whole))
     for name, value in ramp.check(whole).items():
         print(f"{name} = {value}")
+
+    values = blocks.parameters({name.removeprefix("blocks_"): logs[name] for name in logs
+                                if name not in segments},
+                               block_decks.reference_span(), float(os.environ["SIGNOFF_TEMP"]))
+    path = folder / "parameters.txt"
+    model.write_parameters(values, path)
+    modelled = model.run(path, whole.vin, folder / "model")
+    (folder / "model_codes.txt").write_text(dump.text(modelled))
+    error = linearity.transition_distance(ramp.transitions(whole.vin, whole.codes),
+                                          ramp.transitions(modelled.vin, modelled.codes))
+    print(f"transition_error_lsb = {error:.3f}")
 
 
 if __name__ == "__main__":

@@ -22,12 +22,14 @@ module test_ctrl (
   // The handshake state steps 00, 10, 11, 01 and back, one bit per DONE edge, so the TCK
   // side can synchronise both bits separately. The request is registered by one DONE edge
   // before the code is captured at the next, because it arrives asynchronously.
+  // Every DONE-side flop takes the falling edge (the next track phase). D changes together
+  // with the rising edge, at the sixth decision, and then holds until the next sixth decision.
   logic       request;
   logic       seen;
   logic       acknowledge;
   logic [5:0] code;
 
-  always_ff @(posedge DONE or negedge RST_N)
+  always_ff @(negedge DONE or negedge RST_N)
     if (!RST_N) begin
       seen        <= 1'b0;
       acknowledge <= 1'b0;
@@ -36,7 +38,7 @@ module test_ctrl (
       acknowledge <= seen;
     end
 
-  always_ff @(posedge DONE)
+  always_ff @(negedge DONE)
     if (seen && !acknowledge)
       code <= D;
 

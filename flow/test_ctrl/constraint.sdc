@@ -3,7 +3,8 @@ current_design test_ctrl
 # clocks
 # TCK is used at 10 MHz and constrained at 20 MHz.
 create_clock -name TCK -period 50 [get_ports TCK]
-create_clock -name DONE -period 25 [get_ports DONE]
+# DONE is high from the sixth decision to the next track phase, at least 4 ns at 40 MS/s and ss.
+create_clock -name DONE -period 25 -waveform {0 4} [get_ports DONE]
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
@@ -19,14 +20,9 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]
 set_load 0.02 [all_outputs]
 
-# D holds through the next track phase (6.25 ns at 40 MS/s), of which 5 ns is taken.
+# D settles with the DONE rise and holds until the next one, and the DONE side takes the fall.
 set_input_delay -clock DONE -max 0 [get_ports {D[*]}]
-set_input_delay -clock DONE -min 5 [get_ports {D[*]}]
-
-# D is captured by the same DONE rise that marks it valid, so setup and hold are both checked
-# on that edge.
-set_multicycle_path -setup 0 -from [get_ports {D[*]}]
-set_multicycle_path -hold -1 -from [get_ports {D[*]}]
+set_input_delay -clock DONE -min 0 [get_ports {D[*]}]
 
 set_input_delay -clock TCK -max 10 [get_ports RST_N]
 set_input_delay -clock TCK -min 0 [get_ports RST_N]
