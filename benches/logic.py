@@ -21,10 +21,10 @@ class BenchError(Exception):
     """A testbench that does not compile, crashes or leaves out a figure."""
 
 
-def simulate(name, sources, folder, defines=(), required=REPORTED):
+def simulate(name, sources, folder, options=(), required=REPORTED):
     binary = folder / name
     compiled = subprocess.run(
-        ["iverilog", "-g2012", *defines, "-o", str(binary), *map(str, sources)],
+        ["iverilog", "-g2012", "-s", name, *options, "-o", str(binary), *map(str, sources)],
         cwd=ROOT, capture_output=True, text=True)
     (folder / f"{name}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode:
@@ -61,7 +61,8 @@ def main():
 
     unit = simulate("test_ctrl_tb", [CONTROLLER, ROOT / "tb" / "test_ctrl_tb.sv"], folder)
     around = simulate("logic_tb", [CONTROLLER, *sources, ROOT / "tb" / "logic_tb.sv"], folder,
-                      defines=[f'-DPARAMETER_FILE="{parameters}"'], required=REPORTED + FRAMES)
+                      options=["-P", f'logic_tb.PARAMETERS="{parameters}"'],
+                      required=REPORTED + FRAMES)
 
     for name in FRAMES:
         print(f"{name} = {around[name]}")

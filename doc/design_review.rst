@@ -75,8 +75,10 @@ cover, and the item stays in ``signoff/pending`` until then.
        during capture mixes two codes.
      - breaks the tester readout
      - DONE from the d6 register; request and acknowledge between the TCK and DONE sides.
-     - ``tb/test_ctrl_tb.sv`` in Icarus with TCK at a non-integer ratio to DONE. The
-       ``logic`` bench around the model is not yet built (model).
+     - ``tb/test_ctrl_tb.sv`` in Icarus with TCK at a non-integer ratio to DONE, and
+       ``tb/logic_tb.sv`` around the model (``logic`` bench, rows ``logic_bench`` and
+       ``logic_reset``), which checks every frame against the second DONE after its request.
+       The planted fault ``test_ctrl_handshake_slip`` fails ``logic_bench``.
    * - 10
      - A test-mode bit takes about 3 ns at ss, so six bits overrun a 40 MS/s window.
      - breaks the tester at ss

@@ -1,14 +1,9 @@
 `timescale 1ns / 1ps
 
-// Icarus cannot pass a string parameter on to the model's own string parameter, so the file
-// name comes as a macro (iverilog -DPARAMETER_FILE=...).
-`ifndef PARAMETER_FILE
-`define PARAMETER_FILE "model_parameters.txt"
-`endif
-
 module logic_tb;
 
-  parameter int SEED = 1;
+  parameter string PARAMETERS = "model_parameters.txt";
+  parameter int    SEED       = 1;
 
   // CLK at 20 MS/s, TCK at about 10.3 MHz and no integer ratio to it
   localparam real CLK_PERIOD = 50.0;
@@ -29,7 +24,7 @@ module logic_tb;
   wire        done;
   wire        ts1, ts2, ts3, ts4, tdo;
 
-  lasar_model #(.PARAMETERS(`PARAMETER_FILE), .SEED(SEED)) converter (
+  lasar_model #(.PARAMETERS(PARAMETERS), .SEED(SEED)) converter (
     .CLK(clk), .VIN(vin), .TEST(test), .TS1(ts1), .TS2(ts2), .TS3(ts3), .TS4(ts4),
     .D(d), .DONE(done)
   );

@@ -55,7 +55,9 @@ the reference capacitor and sar_logic are their schematics. The trip figure at s
 | trip_point (trip, 2 seeds, worst slice) | at most 6.25 mV | 0.35 mV | 0.47 mV (make trip-ss) | | met |
 | bootstrap_startup (startup) | at most 3 cycles | 1 | 2 | 1 | met |
 | model_sndr, model_dnl, model_inl, model_agreement | | | | | open, no model yet |
-| logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | | | | | open, not built yet |
+| logic_bench (logic, RTL around the model) | 0 checks | 0 | | | met |
+| logic_reset (logic) | 0 outputs | 0 | | | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | | | | | open, not built yet |
 | rate_80msps (convert80, stretch) | at most 1 LSB | 1 LSB | | | met |
 | lookahead_speedup (speedup, stretch) | at least 1.6 | 2.44 | | | met |
 
@@ -94,6 +96,14 @@ Both drawn cells pass Magic's DRC, the kit's KLayout deck and LVS through signof
 comparator covers 520 um2 and the clock selector 1,093 um2. The planted layout fault
 (`tests/faults/clksel_strap_vias_dropped.patch`) fails LVS and the planted circuit fault
 (`tests/faults/clksel_outputs_swapped.patch`) fails `function_typical`, both in that run.
+
+The two logic rows come from `signoff sim signoff/lasar.toml logic` with the model's ideal
+parameters, outside that run. The testbench around the model framed 119 valid and 35 invalid
+codes, each checked against the conversion it must carry. The planted logic fault
+(`tests/faults/test_ctrl_handshake_slip.patch`, the frame's valid bit taken after one
+synchronising flip-flop) fails `logic_bench` with 10 failed checks. That was run as `signoff
+run --only faults` on a copy of the project with the model, whose configuration held that
+fault alone.
 
 ## Simulation cost
 
@@ -202,9 +212,9 @@ d6 decision, and DONE in test mode.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block; `test_ctrl.spice` is generated from `rtl/test_ctrl.sv` |
 | `layout/` | Magic Tcl scripts that draw the comparator and the clock selector from the kit's device generators |
-| `benches/` | ngspice decks and the command benches (`ramp.py`, `trip.py`); `conversion.py` writes the conversion decks, `scripts/logicsim_bench.py` the sar_logic bench; `crossed.toml` and `sim.toml` hold the runs outside CI |
+| `benches/` | ngspice decks and the command benches (`ramp.py`, `trip.py`, `logic.py`); `conversion.py` writes the conversion decks, `scripts/logicsim_bench.py` the sar_logic bench; `crossed.toml` and `sim.toml` hold the runs outside CI |
 | `lasar/` | code-dump reader, ramp checks, SNDR, DNL and INL, firing-order, loop and residue checks, CPU-time reader, worst-slice and worst-seed pick |
-| `rtl/`, `tb/`, `scripts/` | test-mode logic, its Icarus testbench, synthesis and SPICE conversion, the deck generators and the pictures |
+| `rtl/`, `tb/`, `scripts/` | test-mode logic, its Icarus testbenches (alone and around the model), synthesis and SPICE conversion, the deck generators and the pictures |
 | `signoff/` | sign-off configurations (`lasar.toml`, and `comparator.toml` and `clksel.toml` of kind analog on the drawn cells), the locked limits and the pending list |
 | `tests/` | Python tests, `tests/faults/` with the planted faults |
 | `doc/` | datasheet, design review table, design notes and the pictures |
