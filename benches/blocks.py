@@ -26,6 +26,7 @@ DECKS = {
 KIT_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+")
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.M | re.I)
 SPAN = re.compile(r"^\.param\s+vref_span\s*=\s*(\S+)", re.M)
+CAPACITOR_LIST = "* every capacitor of the four dacs, the list written from the cdac netlist by benches/blocks.py\n"
 
 
 def kit_library():
@@ -55,6 +56,16 @@ def reference_span():
     return float(match.group(1))
 
 
+def capacitor_lines(netlist):
+    """ngspice lines that print every MIM capacitor of the four dacs with its nets."""
+    lines = []
+    for name, top, bottom in blocks.dac_capacitors(netlist):
+        for k in (1, 2, 3, 4):
+            lines.append(f"let value = @c.x{k}.xdac.{name}.c1[capacitance]")
+            lines.append(f'echo "capacitor {k} {name} {top} {bottom} $&value"')
+    return "\n".join(lines) + "\n"
+
+
 def parameter_decks(header, netlist, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -70,7 +81,13 @@ def parameter_decks(header, netlist, folder):
         title, rest = body.split("\n", 1)
         lines = [title, f".include {header}", f".include {netlist}", f".include {kit}"]
         lines += [f".include {BENCH_DIR / item}" for item in DECKS[name]]
-        decks[f"blocks_{name}"] = "\n".join(lines) + "\n" + rest.replace("$ROOT", str(BENCH_DIR.parent))
+        rest = rest.replace("$ROOT", str(BENCH_DIR.parent))
+        if name == "dac":
+            if CAPACITOR_LIST not in rest:
+                raise blocks.BlockError("blocks_dac.sp has lost its capacitor list line")
+            rest = rest.replace(CAPACITOR_LIST,
+                                CAPACITOR_LIST + capacitor_lines(Path(netlist).read_text()))
+        decks[f"blocks_{name}"] = "\n".join(lines) + "\n" + rest
     return decks
 
 

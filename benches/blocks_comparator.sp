@@ -50,8 +50,9 @@ save v(vdd) v(ck) v(inp1) v(inn1) v(inp2) v(inn2) v(inp3) v(inn3) v(inp4) v(inn4
 * offsets of the four by bisection, all four at once
 * vectors made before the first analysis stay visible from every later plot
 * The sources are altered in place, because a reset reloads the models and costs seconds.
-compose low values -20e-3 -20e-3 -20e-3 -20e-3
-compose high values 20e-3 20e-3 20e-3 20e-3
+* compose would read a list of negative values as one difference
+let low = vector(4) * 0 - 20e-3
+let high = vector(4) * 0 + 20e-3
 let below = vector(4) * 0
 let above = vector(4) * 0
 let seen0 = vector(4) * 0

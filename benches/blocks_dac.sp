@@ -46,36 +46,21 @@ let outside = abs(vd - v(vinp) + v(vinn)) gt 3m
 let settle_time = vecmax(time * track * outside) - 8.55n
 echo "track_settle = $&settle_time"
 
-* every unit, then the total of each side from its msb step
+* each side's msb step, top plate against bottom plate
 let before = (time gt 12n) * (time lt 12.4n)
 let after = (time gt 15.9n) * (time lt 16.4n)
 foreach k 1 2 3 4
   foreach side p n
-    let total = 0
-    let msb = 0
-    foreach bit 5 4 3 2 1 0
-      let i = 0
-      while i < 2^$bit
-        let value = @c.x{$k}.xdac.xc{$side}{$bit}_{$&i}.c1[capacitance]
-        echo "unit{$k}{$side}{$bit}_$&i = $&value"
-        let total = total + value
-        if $bit = 5
-          let msb = msb + value
-        end
-        let i = i + 1
-      end
-    end
-    let value = @c.x{$k}.xdac.xc{$side}d.c1[capacitance]
-    echo "unit{$k}{$side}d = $&value"
-    let total = total + value
     let top = v(top{$side}{$k})
     let bottom = v(x{$k}.xdac.bot{$side}5)
     let dtop = mean(top * after) / mean(after) - mean(top * before) / mean(before)
     let dbottom = mean(bottom * after) / mean(after) - mean(bottom * before) / mean(before)
-    let parasitic = msb * dbottom / dtop - total
-    echo "parasitic{$k}{$side} = $&parasitic"
+    echo "msb_step{$k}{$side} = $&dtop"
+    echo "msb_bottom{$k}{$side} = $&dbottom"
   end
 end
+
+* every capacitor of the four dacs, the list written from the cdac netlist by benches/blocks.py
 shell sh $ROOT/benches/cputime.sh
 .endc
 

@@ -24,18 +24,18 @@ xa vdd vss cka inpa inna outpa outna rdya comparator
 xb vdd vss ckb inpb innb outpb outnb rdyb comparator
 
 * track until 3 ns, then normal mode
-vclk clk_src 0 pulse({vdd_val} 0 3n 100p 100p 21n 60n)
+vclk clk_src 0 pulse({vdd_val} 0 3n 100p 100p 24n 60n)
 rclk clk_src clk 50
 vlow low 0 0
 rtsb low tsb 50
 
-* test mode from 14 ns on slice x, START held from 15 to 22 ns as sar_logic holds it through a conversion
+* test mode from 14 ns on slice x, START held from 15 to 26 ns as sar_logic holds it through a conversion
 vtest test_src 0 pwl(0 0 14n 0 14.1n {vdd_val})
 rtest test_src test 50
 rtsa test_src tsa 50
-vstart start_src 0 pwl(0 0 15n 0 15.1n {vdd_val} 22n {vdd_val} 22.1n 0)
+vstart start_src 0 pwl(0 0 15n 0 15.1n {vdd_val} 26n {vdd_val} 26.1n 0)
 rstart start_src start 50
-vstop stop_src 0 pwl(0 0 22.5n 0 22.6n {vdd_val})
+vstop stop_src 0 pwl(0 0 26.5n 0 26.6n {vdd_val})
 rstop stop_src stop 50
 
 xsel vdd vss clk rdya rdyb outpa outpb rdyx rdyy start stop test tsa tsb ckx cky clksel
@@ -51,7 +51,7 @@ cwirex ckx vss 4.5f
 cwirey cky vss 4.5f
 
 .control
-tran 10p 23.5n
+tran 10p 27n
 let half = v(vdd)[0] / 2
 
 * normal mode: the deciding slice's RDY to the fired clock, three decisions

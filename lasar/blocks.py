@@ -14,6 +14,9 @@ from . import model
 BOLTZMANN = 1.380649e-23
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 POINT = re.compile(r"^\s*delay_point\s+(\S+)\s+(\S+)\s*$")
+CAPACITOR = re.compile(r"^\s*capacitor\s+(\d)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+MIM = re.compile(r"^\s*(x\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\b", re.I | re.M)
+BOTTOM = re.compile(r"^bot([pn])(\d)$", re.I)
 
 # the delay law is fitted where regeneration dominates, up to a few LSB
 DELAY_V0 = 0.025
@@ -56,6 +59,56 @@ def delay_points(log, source="log"):
             except ValueError:
                 raise BlockError(f"{source}: unreadable delay point {line.strip()!r}") from None
     return points
+
+
+def dac_capacitors(netlist):
+    """(instance, top net, bottom net) of every MIM capacitor in the cdac subcircuit."""
+    match = re.search(r"^\.subckt\s+cdac\b.*?^\.ends", netlist, re.I | re.M | re.S)
+    if not match:
+        raise BlockError("the netlist has no cdac subcircuit")
+    found = MIM.findall(match.group(0))
+    if not found:
+        raise BlockError("the cdac subcircuit has no MIM capacitor")
+    return found
+
+
+def dac_units(log, source="dac"):
+    """Unit values of each slice and side by the bottom-plate net that each capacitor is on.
+
+    A bit is filled from the capacitors wired to its bottom plate, whatever their names, so a
+    missing unit reads as 0 F and an extra one adds to the bit's last unit. Every capacitor on
+    another net is the side's dummy.
+    """
+    found = {}
+    for line in log.splitlines():
+        match = CAPACITOR.match(line)
+        if not match:
+            continue
+        k, name, top, bottom, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise BlockError(f"{source}: capacitor {name} of slice {k} reads {text!r}") from None
+        side = {"topp": "p", "topn": "n"}.get(top.lower())
+        if side is None:
+            raise BlockError(f"{source}: capacitor {name} has its top on {top}")
+        bit = BOTTOM.match(bottom)
+        key = (int(k), side, int(bit.group(2)) if bit and bit.group(1).lower() == side else None)
+        found.setdefault(key, []).append(value)
+    values = {}
+    for k in model.SLICES:
+        for side in model.SIDES:
+            names = model.unit_names(k, side)
+            for bit in range(model.BITS):
+                units = found.get((k, side, bit), [])
+                count = 2**bit
+                if not units:
+                    raise BlockError(f"{source}: no capacitor on bit {bit} of slice {k}{side}")
+                row = (units + [0.0] * count)[:count]
+                row[-1] += sum(units[count:])
+                values.update(zip([n for n in names if n.startswith(f"unit{k}{side}{bit}_")], row))
+            values[f"unit{k}{side}d"] = sum(found.get((k, side, None), []))
+    return values
 
 
 def delay_law(points, v0=DELAY_V0, limit=DELAY_FIT_LIMIT):
@@ -118,16 +171,22 @@ def parameters(logs, vref_span, temperature_c):
     values["droop_tau"] = need(loop, "droop_tau", "loop")
 
     dac = found["dac"]
+    values.update(dac_units(logs["dac"]))
     totals = {}
     for k in model.SLICES:
         for side in model.SIDES:
-            units = [need(dac, name, "dac") for name in model.unit_names(k, side)]
-            values.update(zip(model.unit_names(k, side), units))
-            parasitic = need(dac, f"parasitic{k}{side}", "dac")
+            units = [values[name] for name in model.unit_names(k, side)]
+            msb = sum(values[name] for name in model.unit_names(k, side)
+                      if name.startswith(f"unit{k}{side}5_"))
+            step = need(dac, f"msb_step{k}{side}", "dac")
+            if not abs(step) > 0:
+                raise BlockError(f"dac: the msb step of slice {k}{side} did not move its top plate")
+            total = msb * need(dac, f"msb_bottom{k}{side}", "dac") / step
+            parasitic = total - sum(units)
             if not parasitic > 0:
                 raise BlockError(f"dac: top-plate parasitic of slice {k}{side} is {parasitic}")
             values[f"parasitic{k}{side}"] = parasitic
-            totals[k, side] = sum(units) + parasitic
+            totals[k, side] = total
     values["sample_tau"] = track_tau(need(dac, "track_settle", "dac"))
     values["sample_noise"] = max(sample_noise(totals[k, "p"], totals[k, "n"], temperature_c)
                                  for k in model.SLICES)

@@ -90,21 +90,30 @@ module logic_tb;
     request_slice.push_back(selected());
   end
 
+  bit [5:0] rise_code;
+  int       rise_slice;
+
   always @(posedge done) begin
     done_rise = $realtime;
     #0.001;
     check((^d) !== 1'bx, "D is known at DONE");
-    done_time.push_back(done_rise);
-    done_code.push_back(d);
-    done_slice.push_back(test ? selected() : 0);
+    rise_code  = d;
+    rise_slice = test ? selected() : 0;
   end
 
   real d_change = 0.0;
 
   always @(d) d_change = $realtime;
 
+  // The DONE side of test_ctrl acts on the falling edge, so a conversion is counted there,
+  // with the code that D held from the rising edge.
   always @(negedge done)
-    if (done_rise >= 0.0) check(d_change < done_rise + SAME_TIME, "D holds while DONE is high");
+    if (done_rise >= 0.0) begin
+      check(d_change < done_rise + SAME_TIME, "D holds while DONE is high");
+      done_time.push_back($realtime);
+      done_code.push_back(rise_code);
+      done_slice.push_back(rise_slice);
+    end
 
   // normal mode
   int normal_checks = 0;
