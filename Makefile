@@ -11,9 +11,14 @@ DECKS := convert convert80 settle testconv speedup shortramp
 
 .PHONY: sim test unit logic decks synth flow check-generated layout signoff crossed trip-ss pending plots clean
 
+SIM_RUN := build/sim/spec/shortramp/tt
+
 sim: layout
-	signoff sim benches/sim.toml shortramp --corner tt | sed -n '/^shortramp/p'
-	grep '^conversion ' build/signoff/sim.sim.shortramp/spec/shortramp/tt/run.log
+	signoff sim benches/sim.toml shortramp --corner tt --out build/sim > build/sim.log
+	$(PYTHON) -m lasar.dump $(SIM_RUN)/run.log
+	$(PYTHON) scripts/plot_conversion.py $(SIM_RUN)/waves.txt build/sim/conversion.png --skip 1 \
+		--title "short ramp, tt, extracted comparator and selector: third conversion"
+	@echo "waveforms: $(SIM_RUN)/waves.txt, plot of the third conversion: build/sim/conversion.png"
 
 test: check-generated unit logic signoff pending
 

@@ -1,4 +1,4 @@
-lasar model parameters: offsets of the four comparators, delay law and input noise
+lasar model parameters: offsets of the four comparators and their decision times
 
 .param vdd_val={vdd}
 
@@ -58,8 +58,6 @@ let above = vector(4) * 0
 let seen0 = vector(4) * 0
 let seen1 = vector(4) * 0
 let offset_found = vector(4) * 0
-compose distance values 0.3e-3 1e-3 3e-3 10e-3 30e-3 100e-3
-let run = 0
 let n = 0
 while n < 9
   let mid = (low + high) / 2
@@ -68,11 +66,16 @@ while n < 9
     alter vd$k dc = $&drive
   end
   tran 50p 4.3n
+  meas tran tck when v(ck)=0.9 rise=2
   foreach k 1 2 3 4
     let i = $k - 1
     meas tran vp find v(inp$k) at=2.2n
     meas tran vn find v(inn$k) at=2.2n
     meas tran decision find v(x{$k}.outp) at=4.15n
+    meas tran trdy when v(x{$k}.rdy)=0.9 rise=1 from=2.2n
+    let input = vp - vn
+    let delay = trdy - tck
+    echo "decision_point $k $&input $&delay"
     if decision > v(vdd)[0] / 2
       let high[i] = mid[i]
       let above[i] = vp - vn
@@ -94,35 +97,12 @@ foreach k 1 2 3 4
   echo "offset$k = $&offset"
 end
 
-* delay law: each comparator at its own distance from its offset, both signs
-let offset_found = (below + above) / 2
-while run < 3
-  let sign = 1 - 2 * (run % 2)
-  foreach k 1 2 3 4
-    let index = ($k - 1 + 2 * run) % 6
-    let drive = offset_found[$k - 1] + sign * distance[index] * 1.05
-    alter vd$k dc = $&drive
-  end
-  tran 20p 4.3n
-  meas tran tck when v(ck)=0.9 rise=2
-  foreach k 1 2 3 4
-    meas tran vp find v(inp$k) at=2.2n
-    meas tran vn find v(inn$k) at=2.2n
-    meas tran trdy when v(x{$k}.rdy)=0.9 rise=1 from=2.2n
-    let input = vp - vn - offset_found[$k - 1]
-    let delay = trdy - tck
-    echo "delay_point $&input $&delay"
-  end
-  if run = 0
-    let dmin = (v(x1.xcomp.dp) + v(x1.xcomp.dn) - abs(v(x1.xcomp.dp) - v(x1.xcomp.dn))) / 2
-    let level = v(vdd)[0] - 0.4
-    meas tran tint when dmin=$&level fall=1 from=2.2n
-    let integration = tint - tck
-    echo "integration_time = $&integration"
-  end
-  let run = run + 1
-end
-
+* integration time of comparator 1 in the last step, until a first-stage drain is 0.4 V down
+let dmin = (v(x1.xcomp.dp) + v(x1.xcomp.dn) - abs(v(x1.xcomp.dp) - v(x1.xcomp.dn))) / 2
+let level = v(vdd)[0] - 0.4
+meas tran tint when dmin=$&level fall=1 from=2.2n
+let integration = tint - tck
+echo "integration_time = $&integration"
 shell sh $ROOT/benches/cputime.sh
 .endc
 

@@ -242,6 +242,7 @@ def plain_decks():
                          saves=test_saves, wrdata="waves.txt", power=False, gear=True),
         "shortramp": deck("lasar short ramp at 40 MS/s",
                           [Conversion(-0.7875 + 0.225 * i) for i in range(8)],
+                          saves=firing_saves("xcore"), wrdata="waves.txt",
                           code_error=False, power=False),
         "speedup": deck("lasar look-ahead against test-mode conversion time", speed,
                         top="lasar", power=False, extra=[

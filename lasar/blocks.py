@@ -13,14 +13,16 @@ from . import model
 
 BOLTZMANN = 1.380649e-23
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-POINT = re.compile(r"^\s*delay_point\s+(\S+)\s+(\S+)\s*$")
+POINT = re.compile(r"^\s*decision_point\s+(\d)\s+(\S+)\s+(\S+)\s*$")
 CAPACITOR = re.compile(r"^\s*capacitor\s+(\d)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 MIM = re.compile(r"^\s*(x\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\b", re.I | re.M)
 BOTTOM = re.compile(r"^bot([pn])(\d)$", re.I)
 
-# the delay law is fitted where regeneration dominates, up to a few LSB
+# The delay law is fitted where regeneration dominates, up to a few LSB, and above the
+# comparator's 0.1 to 0.3 mV of hysteresis.
 DELAY_V0 = 0.025
 DELAY_FIT_LIMIT = 0.035
+DELAY_FIT_FLOOR = 0.3e-3
 TRACK_STEP = 1.2
 TRACK_BAND = 3e-3
 
@@ -49,15 +51,19 @@ def need(values, name, source="log"):
     return values[name]
 
 
-def delay_points(log, source="log"):
+def delay_points(log, offsets, source="log"):
+    """(input less the comparator's offset, decision time) of every decision in the log."""
     points = []
     for line in log.splitlines():
         match = POINT.match(line)
         if match:
             try:
-                points.append((float(match.group(1)), float(match.group(2))))
+                k, vin, delay = int(match.group(1)), float(match.group(2)), float(match.group(3))
             except ValueError:
-                raise BlockError(f"{source}: unreadable delay point {line.strip()!r}") from None
+                raise BlockError(f"{source}: unreadable decision point {line.strip()!r}") from None
+            if k not in offsets:
+                raise BlockError(f"{source}: decision point of an unknown comparator {k}")
+            points.append((vin - offsets[k], delay))
     return points
 
 
@@ -111,9 +117,9 @@ def dac_units(log, source="dac"):
     return values
 
 
-def delay_law(points, v0=DELAY_V0, limit=DELAY_FIT_LIMIT):
-    """t0 and tau of t = t0 + tau ln(v0/|v|), by least squares over inputs up to limit."""
-    used = [(abs(v), t) for v, t in points if 0 < abs(v) <= limit and t > 0]
+def delay_law(points, v0=DELAY_V0, limit=DELAY_FIT_LIMIT, floor=DELAY_FIT_FLOOR):
+    """t0 and tau of t = t0 + tau ln(v0/|v|), by least squares over inputs from floor to limit."""
+    used = [(abs(v), t) for v, t in points if floor <= abs(v) <= limit and t > 0]
     if len({round(math.log10(v), 1) for v, _ in used}) < 3:
         raise BlockError(f"{len(used)} delay points span too few input levels for the law")
     x = np.log(v0 / np.array([v for v, _ in used]))
@@ -154,7 +160,8 @@ def parameters(logs, vref_span, temperature_c):
     comparator = found["comparator"]
     for k in model.SLICES:
         values[f"offset{k}"] = need(comparator, f"offset{k}", "comparator")
-    t0, tau = delay_law(delay_points(logs["comparator"], "comparator"))
+    offsets = {k: values[f"offset{k}"] for k in model.SLICES}
+    t0, tau = delay_law(delay_points(logs["comparator"], offsets, "comparator"))
     values.update(delay_t0=t0, delay_v0=DELAY_V0, delay_tau=tau)
     values["comparator_noise"] = comparator_noise(
         need(found["noise"], "noise_density", "noise"),

@@ -10,7 +10,10 @@ so that a run cut short is told apart from a short ramp:
 Bits are listed MSB first (D5 to D0) as logic levels.
 """
 
+import argparse
+import math
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -119,3 +122,26 @@ def text(record):
 def drop_first(record):
     """The record without its first conversion, the warm-up of a segment."""
     return Dump(vin=record.vin[1:], codes=record.codes[1:], done=record.done[1:])
+
+
+def ideal_code(vin, lsb=0.025, codes=64):
+    return min(max(math.floor(vin / lsb) + codes // 2, 0), codes - 1)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="one line per conversion of a bench's dump")
+    parser.add_argument("log", help="run.log of a conversion bench")
+    args = parser.parse_args(argv)
+    try:
+        record = read(args.log)
+    except DumpError as error:
+        print(f"dump: {error}", file=sys.stderr)
+        return 2
+    print(f"{'input (mV)':>11} {'code':>5} {'ideal':>6}  done")
+    for vin, code, done in zip(record.vin, record.codes, record.done):
+        print(f"{1e3 * vin:11.1f} {code:5d} {ideal_code(vin):6d}  {'yes' if done else 'no'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -21,6 +21,15 @@ def test_delay_law_tells_a_doubled_tau():
     assert tau == pytest.approx(70e-12, rel=1e-6)
 
 
+def test_decision_points_are_taken_from_each_offset():
+    log = "decision_point 2 0.0031 6.5e-10\ndecision_point 1 -0.001 7e-10\n"
+    points = blocks.delay_points(log, {1: 0.0, 2: 0.003})
+    assert points[0] == (pytest.approx(0.0001), 6.5e-10)
+    assert points[1] == (-0.001, 7e-10)
+    with pytest.raises(blocks.BlockError):
+        blocks.delay_points("decision_point 5 0.001 7e-10", {1: 0.0})
+
+
 def test_delay_law_needs_spread_inputs():
     with pytest.raises(blocks.BlockError):
         blocks.delay_law([(1e-3, 700e-12), (1.01e-3, 699e-12)])
