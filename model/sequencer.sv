@@ -147,10 +147,8 @@ module sequencer (
       finished = 1'b1;
     end
 
-  // track, which cuts off an unfinished conversion at its pending trial code
+  // track, which cuts off an unfinished conversion and leaves D at the code before it
   always @(posedge CLK) begin
-    if (converting && !finished)
-      D = pending <= 6 ? bits | TRACK >> (pending - 1) : bits;
     converting = 1'b0;
     DONE = 1'b0;
     ck = 4'b0;

@@ -147,14 +147,12 @@ def test_sine_lags_by_the_track_time_constant(folder):
     assert errors(record).size > 32
 
 
-def test_cut_off_gives_the_pending_trial_code(folder):
+def test_cut_off_keeps_the_code_before(folder):
     # a 2.4 ns window ends every conversion before its last decisions
     vin, _ = ideal_ramp()
     record = convert(folder, model.ideal_parameters(), vin, period=3.2e-9)
     assert not record.done.any()
-    for code, ideal in zip(record.codes, ideal_codes(vin)):
-        undecided = next(k for k in range(1, 7) if code & ((1 << k) - 1) == 1 << (k - 1))
-        assert code >> undecided == ideal >> undecided
+    assert not record.codes.any()
 
 
 def test_slow_dac_loop_breaks_the_look_ahead(folder):

@@ -71,9 +71,8 @@ The look-ahead holds only while a DAC step lands before its pair fires again, tw
 delays and one decision after the step's own decision. A slower loop leaves the fired slice
 on its old code, and the model then converts with that residue, as the circuit would.
 
-A conversion that CLK cuts off (by rising before DONE) puts out its pending trial code, with
-the bits decided so far, the pending bit at 1 and the later bits at 0, and DONE does not rise
-for it.
+A conversion that CLK cuts off (by rising before DONE) leaves D[5:0] at the code of the
+conversion before, as sar_logic's code registers do, and DONE does not rise for it.
 
 ### Test mode
 
@@ -177,8 +176,7 @@ loop gives wrong codes on most of a ramp (`test_slow_dac_loop_breaks_the_look_ah
 
 ## Differences from the circuit
 
-The cut-off rule above puts out the pending trial code, while sar_logic keeps the previous
-code in D[5:0] (datasheet, Conversion). Both keep DONE low. START sets up DAC3 and DAC4 in
+START sets up DAC3 and DAC4 in
 the same instant as it fires comparator 1, which cannot disturb comparator 1 because DAC1
 stays at the track code until d1.
 
@@ -201,7 +199,7 @@ printed inputs must match the sampling instants. With a slow track (2 ns and 200
 codes must follow the first-order response, the previous sample's share for alternating
 steps and the gain and phase lag for a sine. It also checks that an offset of 1 LSB on
 comparator 1 moves the midscale transition by 1 LSB, that a missing p-side MSB unit in DAC3
-reads one code low between -25 and -12.5 mV, that a cut-off gives the pending trial code, that
+reads one code low between -25 and -12.5 mV, that a cut-off leaves D at the code before, that
 droop pushes codes outward, that noise follows the seed, and that a missing name, a blank
 line, an unknown or repeated name, a garbled value (`tests/cases/model_bad_lines.txt`) and an
 absent file each stop the model. The model has not yet been run with a parameter file from
