@@ -37,7 +37,7 @@ x4 vdd vrefp_src vrefn_src b5_src topp4 topn4 dac_slice
 save vdd clk vinp vinn topp1 topn1 topp2 topn2 topp3 topn3 topp4 topn4
 + x1.xdac.botp5 x1.xdac.botn5 x2.xdac.botp5 x2.xdac.botn5
 + x3.xdac.botp5 x3.xdac.botn5 x4.xdac.botp5 x4.xdac.botn5
-tran 10p 16.5n
+tran 20p 16.5n
 
 * track settling of a 1.2 V step, from the clock's rise to within 3 mV
 let vd = v(topp1) - v(topn1)

@@ -38,7 +38,7 @@ xcomp4 vdd 0 0 topp4 topn4 outp4 outn4 rdyc4 comparator
 
 .control
 save vdd clk start rdy1 vrefp vrefn topp1 topn1 topp2 topn2 topp3 topn3 topp4 topn4
-tran 10p 11n
+tran 50p 11n
 let half = v(vdd)[0] / 2
 
 * start delay from the clock's fall

@@ -51,7 +51,7 @@ cwirex ckx vss 4.5f
 cwirey cky vss 4.5f
 
 .control
-tran 10p 27n
+tran 50p 27n
 let half = v(vdd)[0] / 2
 
 * normal mode: the deciding slice's RDY to the fired clock, three decisions
