@@ -151,14 +151,18 @@ def control(conversions, saves, wrdata=None, code_error=True, power=True, extra=
         lines.append('echo "code_error_lsb = $&worst"')
     if power:
         lines += ["",
-                  "* supply and reference power over whole conversions",
-                  "let power = -v(vdd_src)*i(vsupply) - v(vrefp_src)*i(vrefp_src)"
-                  " - v(vrefn_src)*i(vrefn_src)",
-                  "let energy = integ(power)",
-                  f"meas tran energy_start find energy at={ns(recorded[0][0])}",
-                  f"let power_mw = 1e3*(energy[length(energy)-1] - energy_start)"
-                  f"/{stop - recorded[0][0]:.6e}",
-                  'echo "power_mw = $&power_mw"']
+                  "* supply and reference power over whole conversions, in all and by source",
+                  f"let window = {stop - recorded[0][0]:.6e}"]
+        for name, source in (("power", None), ("power_vdd", "vsupply"),
+                             ("power_vrefp", "vrefp_src"), ("power_vrefn", "vrefn_src")):
+            node = {"vsupply": "vdd_src"}.get(source, source)
+            drawn = (f"-v({node})*i({source})" if source else
+                     "-v(vdd_src)*i(vsupply) - v(vrefp_src)*i(vrefp_src) - v(vrefn_src)*i(vrefn_src)")
+            lines += [f"let {name} = {drawn}",
+                      f"let energy = integ({name})",
+                      f"meas tran energy_start find energy at={ns(recorded[0][0])}",
+                      f"let {name}_mw = 1e3*(energy[length(energy)-1] - energy_start)/window",
+                      f'echo "{name}_mw = $&{name}_mw"']
     if extra:
         lines += [""] + list(extra)
     if wrdata:

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working
 concrete cases by hand. A second reading of the plan and the specification added cases
 R1 to R3. After the first circuit the revised plan was read again (cases 13 to 16), and
-each repair of the second circuit (cases S1 to S11) is listed with the run that covers it. Each row gives the failing case, its severity, the fix now in the design and the
+each repair of the second circuit (cases S1 to S14) is listed with the run that covers it. Each row gives the failing case, its severity, the fix now in the design and the
 test or run that covers it. "Not yet built" names the part of the work that brings the
 cover, and the item stays in ``signoff/pending`` until then.
 
@@ -24,7 +24,8 @@ cover, and the item stays in ``signoff/pending`` until then.
      - breaks ``dac_settling``
      - 1.5 um units (0.43 pC for that event) and ``refcap`` of at least 150 pF.
      - ``settle`` bench at every corner (codes 0, 63, 31, 32, 7, 8, 15, 16, 47, 48 back to
-       back). The model's droop term is not yet built (model).
+       back). The model takes the droop of this event and its recovery from its own block
+       deck at each corner (``model`` and ``ramp`` benches, ``model_agreement``).
    * - 2
      - A ready signal taken from the RS latch alone never moves when a decision repeats
        (code 63), so the conversion stalls. A NAND of the StrongArm nodes races the latch.
@@ -63,7 +64,9 @@ cover, and the item stays in ``signoff/pending`` until then.
        seed sets.
      - breaks ``model_dnl``
      - Offset sigma of 2.5 mV from 6 um^2 input devices, equal top-plate routing.
-     - ``offset`` bench (30 seeds). ``model_dnl`` and ``model_inl`` are not yet built (model).
+     - ``offset`` bench (30 seeds), and ``model_dnl`` and ``model_inl`` over 20 seeds, each
+       seed's offsets and DAC units from its own block decks. The planted fault
+       ``cdac_msb_unit_missing`` fails ``model_dnl``.
    * - 8
      - At track start the boosted gate jumps to the new input plus VDD while the top plate
        still holds the old sample, about 2.4 V across the switch at ff.
@@ -232,3 +235,25 @@ cover, and the item stays in ``signoff/pending`` until then.
        Codes 5 and 58 stay one LSB off at ff (design notes).
      - ``function_corners`` (``convert``), ``test_code_error`` (``testconv``) and the ramp rows,
        every corner.
+   * - S12
+     - test_ctrl loaded D into its code register on the DONE rise, the edge at which D
+       settles, so the routed block missed setup by 0.60 ns at the slow corner.
+     - tester reads a torn code
+     - The DONE side of test_ctrl takes DONE's fall (the next track phase), and D holds
+       from the sixth decision until the next sixth decision.
+     - Row ``flow_setup_slack`` (``flow``, slow and fast corners with 5% derate), and
+       ``logic_bench``, which counts a conversion at DONE's fall.
+   * - S13
+     - The comparator block deck built its search bracket with ``compose``, which reads a
+       list of negative numbers as one difference, so the offset search ran from a wrong
+       bracket and gave -15 mV for a comparator whose offset was -5.8 mV.
+     - wrong model input, ``model_dnl`` too pessimistic
+     - The bracket is built from vectors, and a comparator that never decides both ways in
+       the bracket stops the run.
+     - ``model`` bench, which prints each run's four offsets.
+   * - S14
+     - The model put out the pending trial code on a conversion that CLK cut off, where
+       sar_logic keeps the code of the conversion before.
+     - model disagrees with the circuit on a stall
+     - The model keeps D, as the circuit does.
+     - ``tests/test_model.py`` (cut-off keeps the code before).
