@@ -117,10 +117,11 @@ def slice_sources(conversions):
     return "\n".join(lines) + "\n"
 
 
-def control(conversions, saves, wrdata=None, code_error=True, power=True, extra=(), root="$ROOT"):
+def control(conversions, saves, wrdata=None, code_error=True, power=True, extra=(), root="$ROOT",
+            done_delay=False):
     times, stop = starts(conversions)
     lines = [".control", "save " + " ".join(saves), f"tran 0.5n {ns(stop)}",
-             "let half = v(vdd_src)[0]/2", "let worst = 0", ""]
+             "let half = v(vdd_src)[0]/2", "let worst = 0"] + (["let slowest = 0"] if done_delay else []) + [""]
     recorded = [(start, c) for start, c in zip(times, conversions) if c.recorded]
     for index, (start, conversion) in enumerate(recorded):
         strobe = ns(start + conversion.period - 0.3e-9)
@@ -137,6 +138,12 @@ def control(conversions, saves, wrdata=None, code_error=True, power=True, extra=
         record = " ".join(f"$&{bit}" for bit in bits)
         lines.append(f'echo "conversion {index} vin {conversion.vin:.6f} bits {record} '
                      f'done $&{tag}_done_bit"')
+        if done_delay:
+            lines += [f"meas tran {tag}_clk_fall when v(clk)=half fall=1 td={ns(start)}",
+                      f"meas tran {tag}_done_at when v(done)=half rise=1 td={ns(start)}",
+                      f"if {tag}_done_at - {tag}_clk_fall gt slowest",
+                      f"  let slowest = {tag}_done_at - {tag}_clk_fall",
+                      "end"]
         if code_error and conversion.expected is not None:
             lines += [f"let {tag}_error = abs({tag}_code - {conversion.expected})",
                       f"if {tag}_done_bit lt 1",
@@ -149,6 +156,8 @@ def control(conversions, saves, wrdata=None, code_error=True, power=True, extra=
     lines.append(f'echo "conversions {len(recorded)}"')
     if code_error:
         lines.append('echo "code_error_lsb = $&worst"')
+    if done_delay:
+        lines += ["let done_delay_ns = 1e9*slowest", 'echo "done_delay_ns = $&done_delay_ns"']
     if power:
         lines += ["",
                   "* supply and reference power over whole conversions, in all and by source",
@@ -177,7 +186,8 @@ GEAR = ("* the residues are judged on floating top plates, where the trapezoidal
 
 
 def deck(title, conversions, top="lasar_core", saves=(), wrdata=None, code_error=True,
-         power=True, header=None, netlist=None, root="$ROOT", extra=(), gear=False):
+         power=True, header=None, netlist=None, root="$ROOT", extra=(), gear=False,
+         done_delay=False):
     conversions = warm_up(conversions[0]) + list(conversions)
     parts = [title]
     if gear:
@@ -203,7 +213,8 @@ def deck(title, conversions, top="lasar_core", saves=(), wrdata=None, code_error
         f"c{node} {node} 0 10f" for node in CODE_NODES + ["done"]) + "\n")
     base = ["v(vdd_src)", "v(vrefp_src)", "v(vrefn_src)", "i(vsupply)", "i(vrefp_src)",
             "i(vrefn_src)", "v(clk)", "v(done)"] + [f"v({node})" for node in CODE_NODES]
-    parts.append(control(conversions, base + list(saves), wrdata, code_error, power, extra, root))
+    parts.append(control(conversions, base + list(saves), wrdata, code_error, power, extra, root,
+                         done_delay))
     parts.append(".end")
     return "\n".join(parts) + "\n"
 
@@ -232,7 +243,7 @@ def plain_decks():
     first, second = times[WARM_UPS], times[WARM_UPS + 1]
     return {
         "convert": deck("lasar convert at 40 MS/s",
-                        [Conversion(centre(c), c) for c in SPREAD]),
+                        [Conversion(centre(c), c) for c in SPREAD], done_delay=True),
         "convert80": deck("lasar convert at 80 MS/s",
                           [Conversion(centre(c), c, **fast) for c in SPREAD], power=False),
         "settle": deck("lasar residue settling, back-to-back conversions",

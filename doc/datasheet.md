@@ -3,10 +3,11 @@
 lasar converts a differential input of 1.6 Vppd into a 6-bit code at 40 MS/s. The input is
 sampled by a bootstrapped switch pair onto four capacitive DACs, and four StrongArm
 comparators decide the bits in look-ahead order, so that each bit takes one comparator
-decision and one clock-selector delay. Every figure on this page is from transistor-level
+decision and one clock-selector delay. The figures on this page are from transistor-level
 simulation in ngspice with the SKY130 models, with the comparator and the clock selector
 extracted from their layouts (capacitance only) and the other blocks from their schematics,
-and each names the bench and the run that made it.
+unless they are marked as from the real-number model. Each names the bench and the run that
+made it.
 
 ## Operating conditions
 
@@ -36,7 +37,7 @@ ramp at ss and every code centre of the convert bench within 1 LSB at ff.
 | VINP, VINN | input | differential analog input |
 | VREFP, VREFN | input | DAC references, decoupled inside by `refcap` |
 | CLK | input | sample clock, high = track |
-| D[5:0] | output | code, D5 = MSB; valid while DONE is high |
+| D[5:0] | output | code, D5 = MSB; set at the sixth decision and held until the next sixth decision |
 | DONE | output | rises when d6 is registered, falls when CLK rises |
 | TEST | input | 1 selects test mode |
 | TSEL[1:0] | input | slice used in test mode (0 to 3 for slices 1 to 4) |
@@ -78,8 +79,9 @@ sixth decision.
 
 With TEST = 1 every bit is decided by the slice that TSEL selects, as a plain serial SAR. The
 selector refires that slice a settle delay after its RDY has fallen. `test_ctrl` reads the
-code at DONE through a request and acknowledge handshake and shifts it out on TDO, one frame
-per request:
+code through a request and acknowledge handshake and shifts it out on TDO, one frame per
+request. Its DONE side acts on the falling edge of DONE (the next track phase), when D[5:0]
+has held the code for the rest of the conversion window. The frame is:
 
 | field | bits | value |
 |---|---|---|
@@ -90,8 +92,8 @@ per request:
 
 A frame slot is 32 TCK cycles. The request is raised from cycle 8 once the DONE side is idle,
 the frame is loaded at the end of the slot, and an unacknowledged request is cancelled
-there. The code is captured at the second DONE after the request, which also acknowledges
-it. The acknowledge reaches TCK through two flip-flops, so it counts only when that DONE comes
+there. The code is captured at the fall of the second DONE after the request, which also
+acknowledges it. The acknowledge reaches TCK through two flip-flops, so it counts only when that DONE comes
 before the third-last TCK rising edge of the slot, and DONE must come at least twice within 21
 TCK cycles of the request. A late acknowledge of a cancelled request is dropped.
 

@@ -77,6 +77,13 @@ from schematic simulation unless a note says extracted.
 - **RDY to DAC bit of 435 ps with a realistic RDY drive.** Cell-like sizing cost about 80 ps
   per level. The gates are skewed toward their critical edge, which gives 320 ps.
 
+- **test_ctrl loaded the code on the edge at which D settles.** The DONE side captured D on
+  DONE's rise, and D settles with that edge, so the routed block missed setup by 0.60 ns at
+  the slow corner (flow bench, 0.66 ns of setup in the edfxtp flop and 0.22 ns of input
+  buffer inside a 0.50 ns clock tree). The DONE side now takes DONE's fall, the next track
+  phase, when D has held for the rest of the conversion window (setup slack 3.40 ns at the
+  slow corner, hold 0.146 ns at the fast one, `signoff sim signoff/lasar.toml flow`).
+
 ## Comparator
 
 - **Hysteresis of 1.8 mV.** The latch devices driven by the StrongArm nodes sat at the top of
@@ -231,6 +238,28 @@ from schematic simulation unless a note says extracted.
   ss (at most 12.97%) leaves codes 5 and 58 off at ff, which would need about 14%. Closing
   it needs a parasitic that spreads less: a smaller comparator input capacitance, which the
   offset limit bounds, or larger DAC units.
+
+## Model
+
+- **Offset search from a wrong bracket.** The comparator block deck built its bracket with
+  `compose low values -20e-3 ...`, which ngspice reads as one difference, so the search
+  started from -80 mV and a comparator whose offset is -5.8 mV read -15 mV (seed 4 at tt),
+  which took that seed's model DNL to 0.78 LSB. The bracket is now built from vectors, and
+  the run stops when a comparator does not decide both ways inside it.
+- **A StrongArm has no operating point to take noise at.** With CK high the dc solution is
+  latched, and .noise there gives nonsense. The noise deck holds the first-stage drains and
+  the latch nodes near the supply through 500 ohm, where the input pair integrates, and the
+  model takes the input-referred density at 1 GHz over the noise bandwidth of a window as
+  long as the integration time (0.29 mV at tt). This is a .noise estimate.
+- **Parasitic follows the time step.** The MSB step on the floating top plates read 0.398143,
+  0.398034, 0.397918 and 0.397579 V at maximum steps of 5, 10, 20 and 50 ps (trapezoidal and
+  gear alike), which moves the model's full scale by at most 0.17%. The DAC deck runs at
+  20 ps (0.03 LSB at full scale from the 5 ps figure), the timing decks at 50 ps, where the
+  selector delay moved by 5% and the loop delay by 1% from 10 ps.
+- **Model bench CPU.** The first cut took about 185 s of CPU per run (five decks), 23 runs
+  in the sign-off and 20 more for the planted DAC fault. Fitting the delay law to the
+  offset search's own decisions removed four transients, and the timing decks' longer steps
+  and shorter windows halved them, to about 75 s per run at tt.
 
 ## Benches
 
