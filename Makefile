@@ -27,7 +27,7 @@ unit:
 
 logic:
 	mkdir -p build/logic
-	iverilog -g2012 -o build/logic/test_ctrl_tb rtl/test_ctrl.sv tb/test_ctrl_tb.sv
+	iverilog -g2012 -I tb -o build/logic/test_ctrl_tb rtl/test_ctrl.sv tb/test_ctrl_tb.sv
 	vvp -n build/logic/test_ctrl_tb
 
 decks:

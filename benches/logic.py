@@ -24,7 +24,7 @@ class BenchError(Exception):
 def simulate(name, sources, folder, options=(), required=REPORTED):
     binary = folder / name
     compiled = subprocess.run(
-        ["iverilog", "-g2012", "-s", name, *options, "-o", str(binary), *map(str, sources)],
+        ["iverilog", "-g2012", "-I", "tb", "-s", name, *options, "-o", str(binary), *map(str, sources)],
         cwd=ROOT, capture_output=True, text=True)
     (folder / f"{name}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode:

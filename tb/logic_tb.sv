@@ -249,14 +249,7 @@ module logic_tb;
   // reset
   int reset_unknowns = 0;
 
-  task automatic check_known(input string when);
-    int unknown;
-    unknown = (ts1 !== 1'b0 && ts1 !== 1'b1) + (ts2 !== 1'b0 && ts2 !== 1'b1)
-            + (ts3 !== 1'b0 && ts3 !== 1'b1) + (ts4 !== 1'b0 && ts4 !== 1'b1)
-            + (tdo !== 1'b0 && tdo !== 1'b1);
-    reset_unknowns += unknown;
-    check(unknown == 0, {"outputs are known ", when});
-  endtask
+  `include "outputs_known.svh"
 
   task automatic reset(input int cycles);
     rst_n = 1'b0;
@@ -269,8 +262,18 @@ module logic_tb;
     repeat (2 * SLOT) @(negedge tck) check_known("after reset");
   endtask
 
-  initial begin
+  // CLK held in track from the first DONE after the next request until ticks TCK periods
+  // after that request
+  task automatic hold_after_request(input real ticks);
     real requested;
+    @(posedge controller.request) requested = $realtime;
+    @(posedge done);
+    hold = 1'b1;
+    #(ticks * TCK_PERIOD - ($realtime - requested));
+    hold = 1'b0;
+  endtask
+
+  initial begin
     int  codes;
     $timeformat(-9, 3, " ns", 0);
 
@@ -310,11 +313,7 @@ module logic_tb;
     select(2);
     frames(2);
     for (int trial = 0; trial < TRIALS; trial++) begin
-      @(posedge controller.request) requested = $realtime;
-      @(posedge done);
-      hold = 1'b1;
-      #((18 + 0.25 * trial) * TCK_PERIOD - ($realtime - requested));
-      hold = 1'b0;
+      hold_after_request(18 + 0.25 * trial);
       frames(3);
     end
 
@@ -322,11 +321,7 @@ module logic_tb;
     // One DONE is let through after the cancelled request, so its late acknowledge stays
     // high through the next slot.
     for (int trial = 0; trial < 4; trial++) begin
-      @(posedge controller.request) requested = $realtime;
-      @(posedge done);
-      hold = 1'b1;
-      #((24.5 + 0.5 * trial) * TCK_PERIOD - ($realtime - requested));
-      hold = 1'b0;
+      hold_after_request(24.5 + 0.5 * trial);
       @(posedge done);
       hold = 1'b1;
       #(1.5 * SLOT * TCK_PERIOD);
@@ -336,11 +331,7 @@ module logic_tb;
 
     // first DONE only, held into the next slot
     for (int trial = 0; trial < 2; trial++) begin
-      @(posedge controller.request) requested = $realtime;
-      @(posedge done);
-      hold = 1'b1;
-      #((36 + 3 * trial) * TCK_PERIOD - ($realtime - requested));
-      hold = 1'b0;
+      hold_after_request(36 + 3 * trial);
       frames(3);
     end
 
