@@ -72,10 +72,14 @@ while n < 9
     meas tran vp find v(inp$k) at=2.2n
     meas tran vn find v(inn$k) at=2.2n
     meas tran decision find v(x{$k}.outp) at=4.15n
-    meas tran trdy when v(x{$k}.rdy)=0.9 rise=1 from=2.2n
     let input = vp - vn
-    let delay = trdy - tck
-    echo "decision_point $k $&input $&delay"
+    * a decision this close to balance can outlast the window, and then gives no point
+    let rose = (v(x{$k}.rdy) gt 0.9) * (time gt 2.2e-9)
+    let trdy = vecmin(time + 1 - rose)
+    if trdy lt 4.3e-9
+      let delay = trdy - tck
+      echo "decision_point $k $&input $&delay"
+    end
     if decision > v(vdd)[0] / 2
       let high[i] = mid[i]
       let above[i] = vp - vn

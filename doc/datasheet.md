@@ -75,6 +75,18 @@ A conversion cut off by the next track phase does not reach D[5:0], which keep t
 the conversion before, and DONE does not rise for it: the code registers load only on the
 sixth decision.
 
+## Timing
+
+| parameter | tt | ss | ff | condition |
+|---|---|---|---|---|
+| CLK high (track) | at least 6.25 ns | | | 40 MS/s, 25% duty |
+| CLK fall to DONE rise, slowest of 16 code centres | 7.15 ns | 9.52 ns | 5.86 ns | convert bench |
+| DONE fall | | | | with the rise of CLK |
+| D[5:0] change | | | | at the sixth decision, just ahead of DONE's rise |
+
+D[5:0] holds its code from one sixth decision to the next, so it can be read on DONE's rise
+after a short delay or on DONE's fall.
+
 ## Test mode
 
 With TEST = 1 every bit is decided by the slice that TSEL selects, as a plain serial SAR. The
@@ -96,6 +108,35 @@ there. The code is captured at the fall of the second DONE after the request, wh
 acknowledges it. The acknowledge reaches TCK through two flip-flops, so it counts only when that DONE comes
 before the third-last TCK rising edge of the slot, and DONE must come at least twice within 21
 TCK cycles of the request. A late acknowledge of a cancelled request is dropped.
+
+## References and supply
+
+VREFP and VREFN must sit at 0.9 V plus and minus half the span of 0.894 V. The benches feed
+each through 10 ohm and 1 nH, and VDD through 1 ohm. Inside, `refcap` decouples the
+references with about 166 pF (eight nMOS capacitors of 17.5 pF under eight MIM capacitors of
+3.2 pF). The largest switching event, d1 = 0, moves three DACs at once. It lowers the span
+by 3.19 mV at tt, 3.38 mV at ss and 2.87 mV at ff, and the span recovers with a time constant
+of about 2.2 ns (loop block deck of the model bench, nominal run of each corner). VREFN
+takes current back from the DACs, so its source must sink as well as source.
+
+Power at 40 MS/s by source, over 16 conversions (convert bench, `signoff sim` on commit
+9ceba00; a negative figure is power returned to the source):
+
+| source | tt | ss | ff |
+|---|---|---|---|
+| VDD | 0.892 mW | 0.773 mW | 1.058 mW |
+| VREFP | 0.101 mW | 0.121 mW | 0.084 mW |
+| VREFN | -0.034 mW | -0.041 mW | -0.028 mW |
+| total | 0.959 mW | 0.853 mW | 1.114 mW |
+
+Idle current with CLK held in track after two conversions, averaged over 20 ns of a
+transient (`benches/idle.sp`, `signoff sim benches/sim.toml idle` on commit a867559):
+
+| source | tt | ss | ff |
+|---|---|---|---|
+| VDD | 0.17 uA | 0.07 uA | 10.8 uA |
+| VREFP | 0.019 uA | 0.028 uA | 0.012 uA |
+| VREFN | -0.021 uA | -0.031 uA | -0.012 uA |
 
 ## Block figures
 
