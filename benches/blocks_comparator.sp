@@ -59,7 +59,7 @@ let seen0 = vector(4) * 0
 let seen1 = vector(4) * 0
 let offset_found = vector(4) * 0
 let n = 0
-while n < 9
+while n < 8
   let mid = (low + high) / 2
   foreach k 1 2 3 4
     let drive = mid[$k - 1]

@@ -6,11 +6,12 @@ vsupply vdd_src 0 {vdd_val}
 rsupply vdd_src vdd 1
 vss vss 0 0
 
-* deciding pair: slice a decides 0 once in track, then 1, 1, 0, 0, 1, one decision every 4 ns
+* deciding pair: slice a decides 0 once in track, then 1, 1, 0, one decision every 4 ns
+* The input of 25 mV lies well outside any offset of a mismatch run.
 * Slice b decides once in track so that OUTPb is defined, and then stays in precharge.
 * The fired slice must have precharged and dropped its RDY before the next decision, which
 * takes up to 1.6 ns at ss, so decisions are further apart than in a conversion.
-vpa inpa 0 pwl(0 0.895 2.0n 0.895 2.05n 0.905 10.5n 0.905 10.55n 0.895 18.5n 0.895 18.55n 0.905)
+vpa inpa 0 pwl(0 0.875 2.0n 0.875 2.05n 0.925 10.5n 0.925 10.55n 0.875 18.5n 0.875 18.55n 0.925)
 vna inna 0 0.9
 vpb inpb 0 0.905
 vnb innb 0 0.895
