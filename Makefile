@@ -69,5 +69,6 @@ clean:
 	rm -rf build
 
 plots:
+	$(PYTHON) scripts/plot_model.py build/signoff/lasar/spec/model --title "model, tt, sign-off run"
 	$(PYTHON) scripts/plot_conversion.py build/signoff/lasar/spec/settle/tt/waves.txt doc/conversion.png \
 		--title "settle bench, tt, extracted comparator and selector: code 31 (-12.5 mV)"

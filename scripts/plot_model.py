@@ -1,4 +1,5 @@
-"""Transfer curve with DNL and INL, and the spectrum, from the model bench's dumps."""
+"""Transfer curve with DNL and INL, and the spectrum, of the model bench's mismatch seed with
+the worst DNL."""
 
 import argparse
 import sys
@@ -55,15 +56,29 @@ def spectrum_plot(run, output, title, rate=40e6):
     figure.savefig(output, dpi=100)
 
 
+def worst_seed(bench):
+    """The run folder of the seed with the largest DNL, from every tt seed of the bench."""
+    runs = {int(run.name.rsplit("_", 1)[1]): run for run in Path(bench).glob("tt_sample_*")}
+    if not runs:
+        raise SystemExit(f"{bench}: no mismatch seed of the model bench")
+    figures = [(seed, linearity.from_histogram(dump.read(run / "ramp" / "dump.txt").codes)
+                .worst_dnl) for seed, run in runs.items()]
+    seed, _ = linearity.worst_seed(figures)
+    return seed, runs[seed]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="the model bench's run folder of one corner or seed")
+    parser.add_argument("bench", help="the model bench's folder of a sign-off run")
     parser.add_argument("--transfer", default="doc/transfer.png")
     parser.add_argument("--spectrum", default="doc/spectrum.png")
-    parser.add_argument("--title", default="")
+    parser.add_argument("--title", default="model, tt")
     args = parser.parse_args(argv)
-    transfer(args.run, args.transfer, args.title)
-    spectrum_plot(args.run, args.spectrum, args.title)
+    seed, run = worst_seed(args.bench)
+    title = f"{args.title}, seed {seed} (worst DNL)"
+    transfer(run, args.transfer, title)
+    spectrum_plot(run, args.spectrum, title)
+    print(f"seed {seed}: {args.transfer}, {args.spectrum}")
     return 0
 
 

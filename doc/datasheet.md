@@ -171,39 +171,45 @@ its evaluate-state input capacitance (35 fF), the selector's logic delay (150 ps
 loop rule's delay), and the MSB step at ss (0.5 ns). sar_logic meets its RDY-to-DAC budget
 (350 ps at tt, 600 ps at ss).
 
-## Converter figures
+@@ROWS@@
+## Further converter figures
 
-From the CI sign-off run of commit 3180445 (`signoff run -j 8 signoff/lasar.toml`).
+The project's own rows, from the same CI sign-off run (transistors).
 
 | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| worst code error, 16 code centres | 1 LSB | 1 | 0 | 1 | convert |
-| power at 40 MS/s | 2 mW | 0.96 mW | 0.85 mW | 1.11 mW | convert |
-| 128-step ramp: missing codes | 0 | 0 | 0 | 0 | ramp |
-| 128-step ramp: falling steps | 0 | 0 | 0 | 0 | ramp |
-| worst residue error at a firing | 6.25 mV | 1.87 mV | 1.97 mV | 1.65 mV | settle |
-| analog loop over digital loop | 0.7 | 0.635 | 0.732 | 0.590 | settle |
-| trip point against the same comparator's offset, worst of 4 slices and 2 seeds | 6.25 mV | 0.35 mV | 0.47 mV | | trip (ss: make trip-ss) |
-| booster cycles after power-up | 3 | 1 | 2 | 1 | startup |
-| worst sampler device voltage | 1.98 V | 1.873 V | 1.809 V | 1.950 V | stress |
-| RDY after the decision | 100 ps | 136 ps | 174 ps | 114 ps | rdymargin |
-| test mode, worst code error at codes 5, 21, 42 and 58 | 0 | 0 | 0 | 1 | testconv |
-| test mode, worst residue error | 6.25 mV | 0.35 mV | 0.35 mV | 0.35 mV | testconv |
-| 80 MS/s worst code error | 1 LSB | 1 | | | convert80 |
-| test-mode over look-ahead conversion time | 1.6 | 2.44 | | | speedup |
+| analog loop over digital loop | at most 0.7 | {loop_ratio} | settle |
+| from a pair's RDY falling to the enable of bit n | at least 50 ps | {enable_margin} | settle |
+| from the boosted gates' fall to the first DAC bit that moves | at least 0 ps | {start_margin} | settle |
+| conversions whose firings differ from the switching table | 0 | {firing_order} | settle |
+| RDY after the decision | at least 100 ps | {rdy_margin} | rdymargin |
+| comparator cycles with a wrong, double or missing RDY | 0 | {rdy_errors} | rdymargin |
+| worst sampler device voltage, full-scale input jumps | at most 1.98 V | {sampler_stress} | stress |
+| wrong or double firings of the two selectors | 0 | {selector_errors} | selector |
+| sar_logic bits against the switching table | 0 | {logic_table} | logicsim |
+| test mode, worst code error at codes 5, 21, 42 and 58 | 0 | {test_code_error} | testconv |
+| test mode, conversions not decided by the selected slice alone | 0 | {test_firing_order} | testconv |
+| test mode, worst residue error at a firing | at most 6.25 mV | {test_residue} | testconv |
+| test mode, settle path over the longest analog loop | at least 1.5 | {test_settle_ratio} | testconv |
+| test mode, from the slice's RDY falling to the enable of the next bit | at least 50 ps | {step_margin} | testconv |
+| top-plate drift through a 20 ns precharge | at most 0.5 mV | {comparator_drift} | drift |
+| ramp conversions whose DONE never rose | 0 | {unfinished_conversions} | ramp |
+| one DAC's own DNL from its units, worst of 10 seeds | at most 0.1 LSB | {dac_dnl} | dacunits |
 
 The residue error is measured against the top-plate charge held at the end of sampling,
 less a fitted step per code. The code errors at tt and ff are outward, from the full-scale
 spread above; at ff the two outer test-mode codes read one LSB outward.
 
+@@MODEL@@
+@@CROSSED@@
 ## Known limits
 
 - At ss the d1 = 0 step's analog loop is 0.73 of the digital loop, above the plan's 0.7.
   Its residue still settles to within 2 mV before every firing (settle bench).
 - Full scale moves with the top-plate parasitic: 1.621, 1.584 and 1.537 Vppd at ss, tt
   and ff with the fixed span, so codes near the ends read one LSB outward at ff.
-- The cut-off bound of one LSB holds only when the pending decision is the slow one. A late
-  d1 just before the cut-off can leave a code 16 LSB away, which needs about 11 ns of
-  metastability.
+- A conversion that the next track phase cuts off leaves the previous code on D[5:0] and
+  raises no DONE. At 40 MS/s that needs more than 9 ns of extra decision time at ss, where
+  the slowest conversion of the convert bench ends 9.5 ns after CLK falls.
 - The sampler, the DACs, the reference capacitor and sar_logic are not drawn; their figures
   are from the schematics, with estimated wire loads between blocks.

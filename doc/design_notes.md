@@ -256,10 +256,19 @@ from schematic simulation unless a note says extracted.
   gear alike), which moves the model's full scale by at most 0.17%. The DAC deck runs at
   20 ps (0.03 LSB at full scale from the 5 ps figure), the timing decks at 50 ps, where the
   selector delay moved by 5% and the loop delay by 1% from 10 ps.
-- **Model bench CPU.** The first cut took about 185 s of CPU per run (five decks), 23 runs
-  in the sign-off and 20 more for the planted DAC fault. Fitting the delay law to the
-  offset search's own decisions removed four transients, and the timing decks' longer steps
-  and shorter windows halved them, to about 75 s per run at tt.
+- **Selector deck without a value in two mismatch seeds.** The deck's deciding comparator
+  took 5 mV inputs, as the clock selector's own bench does on a nominal comparator. In the
+  first CI run with the model (commit a0fb1f4) seeds 2 and 15 had an offset beyond 5 mV, the
+  comparator decided 1 where the deck expected 0, and the deck found no clock to time, so
+  `model_dnl` and `model_inl` had no value for those seeds. The deciding comparator now gets
+  25 mV.
+- **Model bench CPU (three rounds).** The first cut took about 185 s of CPU per run (five
+  decks), and the sign-off runs the bench 23 times, 20 more for the planted DAC fault and
+  three times more inside the ramp. Round 1 fitted the delay law to the offset search's own
+  decisions, which removed four transients (comparator deck 50 to 24 s at tt). Round 2 took
+  the timing decks at 50 ps steps over shorter windows (selector 32 to 9 s, loop 35 to 15 s,
+  DAC 31 to 19 s at 20 ps). Round 3 cut the offset search from nine steps to eight. A run
+  costs about 75 s at tt, so the model and its fault add about 55 minutes of CPU to CI.
 
 ## Benches
 

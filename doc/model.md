@@ -176,9 +176,12 @@ loop gives wrong codes on most of a ramp (`test_slow_dac_loop_breaks_the_look_ah
 
 ## Differences from the circuit
 
-START sets up DAC3 and DAC4 in
-the same instant as it fires comparator 1, which cannot disturb comparator 1 because DAC1
-stays at the track code until d1.
+START sets up DAC3 and DAC4 in the same instant as it fires comparator 1, which cannot
+disturb comparator 1 because DAC1 stays at the track code until d1. A DAC step lands whole
+after loop_delay, where the circuit's residue settles through it, and every switching event
+droops the span in proportion to the units that it moves, scaled from the d1 = 0 event that
+the loop deck measures. The comparator's hysteresis of 0.1 to 0.3 mV and its kickback are
+not modelled.
 
 ## Icarus Verilog 13
 
@@ -202,5 +205,8 @@ comparator 1 moves the midscale transition by 1 LSB, that a missing p-side MSB u
 reads one code low between -25 and -12.5 mV, that a cut-off leaves D at the code before, that
 droop pushes codes outward, that noise follows the seed, and that a missing name, a blank
 line, an unknown or repeated name, a garbled value (`tests/cases/model_bad_lines.txt`) and an
-absent file each stop the model. The model has not yet been run with a parameter file from
-the ngspice benches, nor compared with the transistor-level dumps.
+absent file each stop the model.
+
+The `model` bench runs the model with the parameters of its own block decks at every corner
+and on 20 mismatch seeds at tt, and the `ramp` bench compares the model's code transitions
+with the transistors' on the same 128-step ramp at every corner (README, Model).
