@@ -74,9 +74,9 @@ while n < 8
     meas tran decision find v(x{$k}.outp) at=4.15n
     let input = vp - vn
     * a decision this close to balance can outlast the window, and then gives no point
-    let rose = (v(x{$k}.rdy) gt 0.9) * (time gt 2.2e-9)
-    let trdy = vecmin(time + 1 - rose)
-    if trdy lt 4.3e-9
+    let rdy_peak = vecmax(v(x{$k}.rdy) * (time gt 2.2e-9))
+    if rdy_peak gt 0.9
+      meas tran trdy when v(x{$k}.rdy)=0.9 rise=1 from=2.2n
       let delay = trdy - tck
       echo "decision_point $k $&input $&delay"
     end
