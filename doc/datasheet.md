@@ -80,7 +80,7 @@ sixth decision.
 | parameter | tt | ss | ff | condition |
 |---|---|---|---|---|
 | CLK high (track) | at least 6.25 ns | | | 40 MS/s, 25% duty |
-| CLK fall to DONE rise, slowest of 16 code centres | 7.15 ns | 9.52 ns | 5.86 ns | convert bench |
+| CLK fall to DONE rise, slowest of 16 code centres | 7.15 ns | 9.52 ns | 5.86 ns | convert bench, CI sign-off run of 0ee2ae8 |
 | DONE fall | | | | with the rise of CLK |
 | D[5:0] change | | | | at the sixth decision, just ahead of DONE's rise |
 
@@ -115,12 +115,13 @@ VREFP and VREFN must sit at 0.9 V plus and minus half the span of 0.894 V. The b
 each through 10 ohm and 1 nH, and VDD through 1 ohm. Inside, `refcap` decouples the
 references with about 166 pF (eight nMOS capacitors of 17.5 pF under eight MIM capacitors of
 3.2 pF). The largest switching event, d1 = 0, moves three DACs at once. It lowers the span
-by 3.19 mV at tt, 3.38 mV at ss and 2.87 mV at ff, and the span recovers with a time constant
-of about 2.2 ns (loop block deck of the model bench, nominal run of each corner). VREFN
-takes current back from the DACs, so its source must sink as well as source.
+by 3.18 mV at tt, 3.36 mV at ss and 2.85 mV at ff, and the span recovers with a time constant
+of about 2.2 ns (loop block deck of the model bench, nominal run of each corner in the CI
+sign-off run of commit 0ee2ae8). VREFN takes current back from the DACs, so its source must
+sink as well as source.
 
-Power at 40 MS/s by source, over 16 conversions (convert bench, `signoff sim` on commit
-9ceba00; a negative figure is power returned to the source):
+Power at 40 MS/s by source, over 16 conversions (convert bench, CI sign-off run of commit
+0ee2ae8; a negative figure is power returned to the source):
 
 | source | tt | ss | ff |
 |---|---|---|---|
@@ -171,37 +172,152 @@ its evaluate-state input capacitance (35 fF), the selector's logic delay (150 ps
 loop rule's delay), and the MSB step at ss (0.5 ns). sar_logic meets its RDY-to-DAC budget
 (350 ps at tt, 600 ps at ss).
 
-@@ROWS@@
+## Specification rows
+
+From the CI sign-off run of commit 0ee2ae8 (`.ci/run` on a clean clone, which runs
+`signoff run -j 8 signoff/lasar.toml`), except the trip point at ss, which is from `make
+trip-ss` on commit 994fc40. Transistors means the extracted comparator and clock selector
+(capacitance only) with the sampler, the DACs, the reference capacitor and sar_logic from
+their schematics.
+
+| row | limit | tt | ss | ff | from | bench |
+|---|---|---|---|---|---|---|
+| code error at 16 code centres, 40 MS/s | at most 1 LSB | 1 LSB | 0 LSB | 1 LSB | transistors | convert |
+| 128-step ramp, missing codes | 0 | 0 | 0 | 0 | transistors | ramp |
+| 128-step ramp, falling steps | 0 | 0 | 0 | 0 | transistors | ramp |
+| residue error at the firing instant | at most 6.25 mV | 1.87 mV | 1.97 mV | 1.65 mV | transistors | settle |
+| comparator offset sigma, 30 seeds, untrimmed | at most 4 mV | 3.61 mV |  |  | transistors | offset |
+| power at 40 MS/s | at most 2 mW | 0.96 mW |  |  | transistors | convert |
+| test-mode trip point against the comparator's offset, worst of 4 slices and 2 seeds | at most 6.25 mV | 0.35 mV | 0.47 mV |  | transistors | trip |
+| SNDR, sine near Nyquist 0.5 dB below full scale | at least 34 dB | 37.46 dB | 37.48 dB | 37.46 dB | model | model |
+| DNL, worst of 20 seeds, untrimmed | within 0.75 LSB | 0.41 LSB |  |  | model | model |
+| INL, worst of 20 seeds, untrimmed | within 0.75 LSB | 0.41 LSB |  |  | model | model |
+| booster cycles after power-up | at most 3 | 1 | 2 | 1 | transistors | startup |
+| ramp code transitions, model against transistors | at most 0.5 LSB | 0.50 LSB | 0.50 LSB | 0.50 LSB | model and transistors | ramp |
+| test-mode logic bench, failed checks | 0 | 0 |  |  | RTL and model | logic |
+| outputs unknown after reset | 0 | 0 |  |  | RTL | logic |
+| routing, antenna and DRC violations | 0 | 0 |  |  | routed test_ctrl | flow |
+| setup slack, slow and fast corners, 5% derate | at least 0 ns | 3.403 ns |  |  | routed test_ctrl | flow |
+| hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.145 ns |  |  | routed test_ctrl | flow |
+| code error at 80 MS/s (stretch) | at most 1 LSB | 1 LSB |  |  | transistors | convert80 |
+| test-mode over look-ahead conversion time (stretch) | at least 1.6 | 2.47 |  |  | transistors | speedup |
+
+The model rows at ss and ff are from nominal runs, and the 20 mismatch seeds run at tt. The
+flow rows give the worse of the slow and fast corners. A ramp transition distance of 0.5
+LSB is one step of the 128-step ramp.
+
+
 ## Further converter figures
 
 The project's own rows, from the same CI sign-off run (transistors).
 
 | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| analog loop over digital loop | at most 0.7 | {loop_ratio} | settle |
-| from a pair's RDY falling to the enable of bit n | at least 50 ps | {enable_margin} | settle |
-| from the boosted gates' fall to the first DAC bit that moves | at least 0 ps | {start_margin} | settle |
-| conversions whose firings differ from the switching table | 0 | {firing_order} | settle |
-| RDY after the decision | at least 100 ps | {rdy_margin} | rdymargin |
-| comparator cycles with a wrong, double or missing RDY | 0 | {rdy_errors} | rdymargin |
-| worst sampler device voltage, full-scale input jumps | at most 1.98 V | {sampler_stress} | stress |
-| wrong or double firings of the two selectors | 0 | {selector_errors} | selector |
-| sar_logic bits against the switching table | 0 | {logic_table} | logicsim |
-| test mode, worst code error at codes 5, 21, 42 and 58 | 0 | {test_code_error} | testconv |
-| test mode, conversions not decided by the selected slice alone | 0 | {test_firing_order} | testconv |
-| test mode, worst residue error at a firing | at most 6.25 mV | {test_residue} | testconv |
-| test mode, settle path over the longest analog loop | at least 1.5 | {test_settle_ratio} | testconv |
-| test mode, from the slice's RDY falling to the enable of the next bit | at least 50 ps | {step_margin} | testconv |
-| top-plate drift through a 20 ns precharge | at most 0.5 mV | {comparator_drift} | drift |
-| ramp conversions whose DONE never rose | 0 | {unfinished_conversions} | ramp |
-| one DAC's own DNL from its units, worst of 10 seeds | at most 0.1 LSB | {dac_dnl} | dacunits |
+| analog loop over digital loop | at most 0.7 | 0.635 | 0.732 | 0.590 | settle |
+| from a pair's RDY falling to the enable of bit n | at least 50 ps | 444 ps | 595 ps | 353 ps | settle |
+| from the boosted gates' fall to the first DAC bit that moves | at least 0 ps | 473 ps | 646 ps | 372 ps | settle |
+| conversions whose firings differ from the switching table | 0 | 0 | 0 | 0 | settle |
+| RDY after the decision | at least 100 ps | 136 ps | 174 ps | 114 ps | rdymargin |
+| comparator cycles with a wrong, double or missing RDY | 0 | 0 | 0 | 0 | rdymargin |
+| worst sampler device voltage, full-scale input jumps | at most 1.98 V | 1.873 V | 1.809 V | 1.950 V | stress |
+| wrong or double firings of the two selectors | 0 | 0 | 0 | 0 | selector |
+| sar_logic bits against the switching table | 0 | 0 | 0 | 0 | logicsim |
+| test mode, worst code error at codes 5, 21, 42 and 58 | 0 | 0 LSB | 0 LSB | 1 LSB | testconv |
+| test mode, conversions not decided by the selected slice alone | 0 | 0 | 0 | 0 | testconv |
+| test mode, worst residue error at a firing | at most 6.25 mV | 0.35 mV | 0.35 mV | 0.35 mV | testconv |
+| test mode, settle path over the longest analog loop | at least 1.5 | 2.40 | 2.17 | 2.60 | testconv |
+| test mode, from the slice's RDY falling to the enable of the next bit | at least 50 ps | 446 ps | 590 ps | 358 ps | testconv |
+| top-plate drift through a 20 ns precharge | at most 0.5 mV | 0.023 mV | 0.188 mV | 0.004 mV | drift |
+| ramp conversions whose DONE never rose | 0 | 0 | 0 | 0 | ramp |
+| one DAC's own DNL from its units, worst of 10 seeds | at most 0.1 LSB | 0.027 LSB |  |  | dacunits |
 
 The residue error is measured against the top-plate charge held at the end of sampling,
 less a fitted step per code. The code errors at tt and ff are outward, from the full-scale
 spread above; at ff the two outer test-mode codes read one LSB outward.
 
-@@MODEL@@
-@@CROSSED@@
+## Model
+
+The real-number SystemVerilog model (`model/`, manual in `doc/model.md`) converts with the
+residue equation of each DAC from its own unit capacitors, its top-plate parasitic and the
+reference droop, and decides with each comparator's offset, a seeded noise sample and the
+delay law. The `model` bench takes every parameter from block decks of the same netlists at
+the corner and seed that it runs at. The nominal parameters of the CI sign-off run of commit
+0ee2ae8 were:
+
+| parameter | tt | ss | ff |
+|---|---|---|---|
+| offsets of comparators 1 to 4 | 0.075 / 0.075 / 0.075 / 0.075 mV | -0.072 / -0.072 / -0.072 / 0.072 mV | -0.046 / -0.046 / -0.046 / -0.046 mV |
+| comparator input noise (.noise estimate) | 0.30 mV rms | 0.21 mV rms | 0.34 mV rms |
+| decision time at 25 mV (t0) | 568 ps | 885 ps | 471 ps |
+| regeneration time constant (tau) | 36.7 ps | 80.7 ps | 19.2 ps |
+| sampled kT/C noise, differential | 145 uV rms | 116 uV rms | 175 uV rms |
+| track time constant | 210 ps | 277 ps | 194 ps |
+| mean unit capacitor | 5.36 fF | 6.69 fF | 4.24 fF |
+| top-plate parasitic of DAC 1 (p side), share of its units | 12.4% | 10.1% | 16.2% |
+| full scale | 1.559 Vppd | 1.596 Vppd | 1.504 Vppd |
+| span droop of the d1 = 0 step | 3.18 mV | 3.36 mV | 2.85 mV |
+| its recovery time constant | 2.26 ns | 2.23 ns | 2.25 ns |
+| selector delay | 362 ps | 456 ps | 313 ps |
+| analog loop (RDY to a residue within 6.25 mV) | 628 ps | 876 ps | 496 ps |
+| CLK fall to the first firing | 862 ps | 1126 ps | 722 ps |
+| test-mode RDY to the next firing | 2.27 ns | 2.99 ns | 1.87 ns |
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| SNDR, nominal | at least 34 dB | 37.46 dB | 37.48 dB | 37.46 dB |
+| worst DNL, nominal | within 0.75 LSB | 0.05 LSB | 0.06 LSB | 0.04 LSB |
+| worst INL, nominal | within 0.75 LSB | 0.05 LSB | 0.03 LSB | 0.05 LSB |
+
+Over the 20 mismatch seeds at tt the worst DNL is 0.41 LSB (seed 4) and the worst INL
+0.41 LSB (seed 4), and the lowest SNDR is 36.32 dB (seed 6). The transfer curve and the
+spectrum of the seed with the worst DNL (model, CI sign-off run of commit 0ee2ae8, drawn by
+`scripts/plot_model.py`):
+
+![transfer curve, DNL and INL](transfer.png)
+![spectrum](spectrum.png)
+
+The model's full scale, from the MSB step of the DAC deck with the comparators in
+precharge, is about 1.6% narrower at tt than the one that the transistor ramp shows, so the
+model reads the codes near plus and minus 0.4 V one ramp step outward. That is the 0.5 LSB of
+`model_agreement` at every corner.
+
+
+## Crossed corners
+
+`make crossed` runs the shortest bench of each block once, outside CI, at the crossings that
+the specification's ranges allow beside the locked corners (`benches/crossed.toml`): ff at
+1.71 V and 85 C with passives low (ff_lowv), ss at 1.71 V and -40 C with passives low
+(ss_rclow), and ff at 1.89 V and 85 C with passives high (ff_rchigh). The run of commit
+e268903 (schematic of sampler, cdac, refcap and sar_logic, extracted comparator and
+selector) met every row there:
+
+| bench and row | ff_lowv | ss_rclow | ff_rchigh |
+|---|---|---|---|
+| convert: worst code error (function rows, at most 1 LSB) | 1 LSB | 1 LSB | 0 LSB |
+| convert: power (at most 2 mW) | 0.90 mW | 0.82 mW | 1.14 mW |
+| startup: booster cycles (at most 3) | 1 | 2 | 1 |
+| rdymargin: RDY after the decision (at least 100 ps) | 131 ps | 174 ps | 114 ps |
+| rdymargin: RDY errors (0) | 0 | 0 | 0 |
+| stress: worst sampler device voltage (at most 1.98 V) | 1.772 V | 1.809 V | 1.950 V |
+| selector: wrong or double firings (0) | 0 | 0 | 0 |
+| logicsim: table errors (0) | 0 | 0 | 0 |
+| dacstep: top-plate parasitic of the DAC | 16.4% | 16.3% | 10.4% |
+| dacstep: MSB step to 6.25 mV | 300 ps | 450 ps | 300 ps |
+
+Nothing failed at the crossings. The passives decide the top-plate parasitic's share of the
+DAC (16.3% at ss with low passives), so full scale follows the cap corner rather than the
+transistors (design notes, Whole converter).
+
+## Layout
+
+The comparator (520 um2) and the clock selector (1,093 um2) are drawn by Magic Tcl scripts
+from the kit's device generators, with the comparator's input pair as a cross-quad. Both are
+clean in Magic's DRC and the kit's KLayout deck and match their schematics in LVS (CI
+sign-off run of commit 0ee2ae8). The other blocks are not drawn.
+
+![comparator layout](comparator.png)
+![clock selector layout](clksel.png)
+
 ## Known limits
 
 - At ss the d1 = 0 step's analog loop is 0.73 of the digital loop, above the plan's 0.7.
@@ -213,3 +329,4 @@ spread above; at ff the two outer test-mode codes read one LSB outward.
   the slowest conversion of the convert bench ends 9.5 ns after CLK falls.
 - The sampler, the DACs, the reference capacitor and sar_logic are not drawn; their figures
   are from the schematics, with estimated wire loads between blocks.
+

@@ -297,6 +297,17 @@ from schematic simulation unless a note says extracted.
   CI run (commit 02a9d8a, same circuits and figures) took 32.3 minutes, 199 minutes of CPU
   and 12.2 s per conversion, so the figure also follows how loaded the machine is.
 
+- **CI with the model, the logic bench and the flow.** The first clean-clone run with them
+  (commit a0fb1f4) took 53.1 minutes and 357 minutes of CPU and failed, because the selector
+  deck gave no value on two mismatch seeds (Model). The next (commit 9c5b6ac) passed in 52.8
+  minutes and 358 minutes of CPU, and the run of commit 0ee2ae8 in 48.9
+  minutes and 330 minutes of CPU. The ramp takes
+  about 140 minutes of CPU at its three corners and the model bench with its planted DAC
+  fault about 50, so the total stays above the budget of about 240 minutes after the three
+  rounds on the model bench (Model); `ci_cpu` in `signoff/pending` holds the figure. The wall
+  time stays under the 60 minutes because the model's short runs fill the cores beside the
+  ramp, and the test-mode runs, which start only once the ramp has ended, finish last.
+
 ## Integrator settings
 
 The first circuit's figures were taken with ngspice's default trapezoidal rule at reltol
