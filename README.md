@@ -205,7 +205,7 @@ budget of 40 cells. A first layout with the code captured on DONE's rise missed 
 | model bench, 3 corners and 20 seeds (five block decks and two model runs each), CI run of 0ee2ae8 | 24 min of ngspice CPU for its 23 runs (about 63 s a run) and a few seconds of Icarus a run | |
 | whole CI on 8 cores (`.ci/run` on a clean clone, empty HOME), run of 0ee2ae8 | 48.9 min, 330 min of CPU, exit 0 (sign-off of lasar 39.5 min, its planted faults 8.6 min) | 60 min, about 240 min of CPU |
 | the same, run of 9c5b6ac (the same circuits and rows; the comparator deck took its delay law at the time step's resolution) | 52.8 min, 358 min of CPU, exit 0 | |
-| the same, run of 0ee2ae8 (the selector deck failed on two mismatch seeds, so `model_dnl` and `model_inl` had no value and the DAC fault was not judged) | 53.1 min, 357 min of CPU, exit 2 | |
+| the same, run of a0fb1f4 (the selector deck failed on two mismatch seeds, so `model_dnl` and `model_inl` had no value and the DAC fault was not judged) | 53.1 min, 357 min of CPU, exit 2 | |
 | the same before the model, the logic bench and the flow, run of 02a9d8a | 32.3 min, 199 min of CPU | 45 min |
 
 The CPU total is over its budget of about 240 minutes (`ci_cpu` in `signoff/pending`). The
@@ -215,7 +215,7 @@ block simulations. signoff starts its runs in row order, so the testconv runs (1
 each) start once the ramp's have ended, about 30 minutes in, and end the sign-off. A run's CPU
 seconds grow when more ngspice runs than cores share the machine, as the ramp's and the
 model's own runs do beside signoff's: the same conversions cost 14.8 s with the cores not
-shared and 12.2 to 21.3 s in CI runs.
+shared and 12.2 to 21.4 s in CI runs.
 
 ## Crossed corners
 
