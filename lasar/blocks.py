@@ -1,7 +1,8 @@
 """Model parameters from the logs of the block decks.
 
 Each deck prints its measures as `name = value` lines. The comparator deck also prints one
-`delay_point input delay` line per decision, from which the delay law is fitted.
+`decision_point comparator input delay` line per decision, from which the delay law is
+fitted, and the DAC deck one `capacitor slice instance top bottom value` line per unit.
 """
 
 import math

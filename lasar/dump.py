@@ -11,7 +11,6 @@ Bits are listed MSB first (D5 to D0) as logic levels.
 """
 
 import argparse
-import math
 import re
 import sys
 from dataclasses import dataclass
@@ -124,11 +123,10 @@ def drop_first(record):
     return Dump(vin=record.vin[1:], codes=record.codes[1:], done=record.done[1:])
 
 
-def ideal_code(vin, lsb=0.025, codes=64):
-    return min(max(math.floor(vin / lsb) + codes // 2, 0), codes - 1)
-
-
 def main(argv=None):
+    # imported here because lasar.model reads its runs' dumps with this module
+    from .model import ideal_code
+
     parser = argparse.ArgumentParser(description="one line per conversion of a bench's dump")
     parser.add_argument("log", help="run.log of a conversion bench")
     args = parser.parse_args(argv)

@@ -36,14 +36,9 @@ module logic_tb;
 
   int passed = 0;
   int failed = 0;
+  int reset_unknowns = 0;
 
-  task automatic check(input bit condition, input string what);
-    if (condition) passed++;
-    else begin
-      failed++;
-      $display("FAIL at %0t: %s", $realtime, what);
-    end
-  endtask
+  `include "checks.svh"
 
   function automatic int selected();
     case ({ts4, ts3, ts2, ts1})
@@ -247,9 +242,6 @@ module logic_tb;
   endtask
 
   // reset
-  int reset_unknowns = 0;
-
-  `include "outputs_known.svh"
 
   task automatic reset(input int cycles);
     rst_n = 1'b0;

@@ -26,13 +26,7 @@ module test_ctrl_tb;
 
   always #(TCK_PERIOD / 2) tck = ~tck;
 
-  task automatic check(input bit condition, input string what);
-    if (condition) passed++;
-    else begin
-      failed++;
-      $display("FAIL at %0t: %s", $realtime, what);
-    end
-  endtask
+  `include "checks.svh"
 
   // converter model
   // Every conversion moves the code bit by bit from d1 to d6 and raises DONE after the
@@ -114,7 +108,6 @@ module test_ctrl_tb;
     end
   endtask
 
-  `include "outputs_known.svh"
 
   initial begin
     // reset
