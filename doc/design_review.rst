@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working
 concrete cases by hand. A second reading of the plan and the specification added cases
 R1 to R3. After the first circuit the revised plan was read again (cases 13 to 16), and
-each repair of the second circuit (cases S1 to S14) is listed with the run that covers it. Each row gives the failing case, its severity, the fix now in the design and the
+each repair of the second circuit and its documents (cases S1 to S15) is listed with the run that covers it. Each row gives the failing case, its severity, the fix now in the design and the
 test or run that covers it. "Not yet built" names the part of the work that brings the
 cover, and the item stays in ``signoff/pending`` until then.
 
@@ -257,3 +257,9 @@ cover, and the item stays in ``signoff/pending`` until then.
      - model disagrees with the circuit on a stall
      - The model keeps D, as the circuit does.
      - ``tests/test_model.py`` (cut-off keeps the code before).
+   * - S15
+     - At ss, one flip-flop input plus 10 fF on lasar's D0, the latch's unbuffered node,
+       turns odd codes even.
+     - wrong code
+     - The datasheet's Timing section states the specified output load.
+     - ``convert`` and ``ramp`` carry that load.

@@ -68,7 +68,7 @@ The project's own rows cover the faults found in review of the plan (`doc/design
 |---|---|---|---|---|---|
 | rdy_margin (rdymargin) | at least 100 ps | 136 ps | 174 ps | 114 ps | met |
 | rdy_errors (rdymargin) | 0 cycles | 0 | 0 | 0 | met |
-| sampler_stress (stress) | at most 1.98 V | 1.873 V | 1.809 V | 1.950 V | met |
+| sampler_stress (stress): worst gate-source or gate-drain voltage of any sampler device | at most 1.98 V | 1.873 V | 1.809 V | 1.950 V | met |
 | selector_errors (selector) | 0 firings | 0 | 0 | 0 | met |
 | logic_table (logicsim) | 0 bits | 0 | 0 | 0 | met |
 | firing_order (settle) | 0 conversions | 0 | 0 | 0 | met |
@@ -233,7 +233,7 @@ selector) met every row there:
 | startup: booster cycles (at most 3) | 1 | 2 | 1 |
 | rdymargin: RDY after the decision (at least 100 ps) | 131 ps | 174 ps | 114 ps |
 | rdymargin: RDY errors (0) | 0 | 0 | 0 |
-| stress: worst sampler device voltage (at most 1.98 V) | 1.772 V | 1.809 V | 1.950 V |
+| stress: worst gate-source or gate-drain voltage of any sampler device (at most 1.98 V) | 1.772 V | 1.809 V | 1.950 V |
 | selector: wrong or double firings (0) | 0 | 0 | 0 |
 | logicsim: table errors (0) | 0 | 0 | 0 |
 | dacstep: top-plate parasitic of the DAC | 16.4% | 16.3% | 10.4% |

@@ -87,6 +87,10 @@ sixth decision.
 D[5:0] holds its code from one sixth decision to the next, so it can be read on DONE's rise
 after a short delay or on DONE's fall.
 
+D[5:0] and DONE are specified for a load of at most 10 fF each, the load of the benches.
+D0 is the code latch's own node, with no output buffer. With one flip-flop input and 10 fF
+of wire on D0, the bit is lost at ss.
+
 ## Test mode
 
 With TEST = 1 every bit is decided by the slice that TSEL selects, as a plain serial SAR. The
@@ -219,7 +223,7 @@ The project's own rows, from the same CI sign-off run (transistors).
 | conversions whose firings differ from the switching table | 0 | 0 | 0 | 0 | settle |
 | RDY after the decision | at least 100 ps | 136 ps | 174 ps | 114 ps | rdymargin |
 | comparator cycles with a wrong, double or missing RDY | 0 | 0 | 0 | 0 | rdymargin |
-| worst sampler device voltage, full-scale input jumps | at most 1.98 V | 1.873 V | 1.809 V | 1.950 V | stress |
+| worst gate-source or gate-drain voltage of any sampler device, full-scale input jumps | at most 1.98 V | 1.873 V | 1.809 V | 1.950 V | stress |
 | wrong or double firings of the two selectors | 0 | 0 | 0 | 0 | selector |
 | sar_logic bits against the switching table | 0 | 0 | 0 | 0 | logicsim |
 | test mode, worst code error at codes 5, 21, 42 and 58 | 0 | 0 LSB | 0 LSB | 1 LSB | testconv |
@@ -230,6 +234,9 @@ The project's own rows, from the same CI sign-off run (transistors).
 | top-plate drift through a 20 ns precharge | at most 0.5 mV | 0.023 mV | 0.188 mV | 0.004 mV | drift |
 | ramp conversions whose DONE never rose | 0 | 0 | 0 | 0 | ramp |
 | one DAC's own DNL from its units, worst of 10 seeds | at most 0.1 LSB | 0.027 LSB |  |  | dacunits |
+
+Drain-source voltage is not in the sampler row: the off pass devices xpass_p and xpass_n hold
+the whole boosted voltage for a short time after each sampling edge, above 1.98 V.
 
 The residue error is measured against the top-plate charge held at the end of sampling,
 less a fitted step per code. The code errors at tt and ff are outward, from the full-scale
@@ -298,7 +305,7 @@ selector) met every row there:
 | startup: booster cycles (at most 3) | 1 | 2 | 1 |
 | rdymargin: RDY after the decision (at least 100 ps) | 131 ps | 174 ps | 114 ps |
 | rdymargin: RDY errors (0) | 0 | 0 | 0 |
-| stress: worst sampler device voltage (at most 1.98 V) | 1.772 V | 1.809 V | 1.950 V |
+| stress: worst gate-source or gate-drain voltage of any sampler device (at most 1.98 V) | 1.772 V | 1.809 V | 1.950 V |
 | selector: wrong or double firings (0) | 0 | 0 | 0 |
 | logicsim: table errors (0) | 0 | 0 | 0 |
 | dacstep: top-plate parasitic of the DAC | 16.4% | 16.3% | 10.4% |
