@@ -203,13 +203,17 @@ budget of 40 cells. A first layout with the code captured on DONE's rise missed 
 | the same in `signoff sim signoff/lasar.toml testconv convert --corner tt,ss,ff` on commit 994fc40, 7 runs on the 8 cores | 14.8 s | 20 s |
 | ramp, 3 corners of 8 segments of 16 conversions, CI run of 0ee2ae8 | 139 min of CPU, about 5.8 min per segment; its last corner ended about 31 min into the sign-off | 15 min per corner |
 | model bench, 3 corners and 20 seeds (five block decks and two model runs each), CI run of 0ee2ae8 | 24 min of ngspice CPU for its 23 runs (about 63 s a run) and a few seconds of Icarus a run | |
-| whole CI on 8 cores (`.ci/run` on a clean clone, empty HOME), run of 0ee2ae8 | 48.9 min, 330 min of CPU, exit 0 (sign-off of lasar 39.5 min, its planted faults 8.6 min) | 60 min, about 240 min of CPU |
+| whole CI on 8 cores (`.ci/run` on a clean clone, empty HOME), run of 673c7d1 (the circuits and figures of 0ee2ae8; CPU per conversion at tt 12.9 s, ramp 89 min of CPU, model bench 17 min of ngspice CPU) | 31.9 min, 212 min of CPU, exit 0 (sign-off of lasar 26.3 min, its planted faults 5.1 min) | 60 min, about 240 min of CPU |
+| the same, run of 0ee2ae8 | 48.9 min, 330 min of CPU, exit 0 (sign-off of lasar 39.5 min, its planted faults 8.6 min) | |
 | the same, run of 9c5b6ac (the same circuits and rows; the comparator deck took its delay law at the time step's resolution) | 52.8 min, 358 min of CPU, exit 0 | |
 | the same, run of a0fb1f4 (the selector deck failed on two mismatch seeds, so `model_dnl` and `model_inl` had no value and the DAC fault was not judged) | 53.1 min, 357 min of CPU, exit 2 | |
 | the same before the model, the logic bench and the flow, run of 02a9d8a | 32.3 min, 199 min of CPU | 45 min |
 
-The CPU total is over its budget of about 240 minutes (`ci_cpu` in `signoff/pending`). The
-ramp takes about 140 minutes of it at the three corners, and the model bench with its
+The same circuits and rows took 212 minutes of CPU in the run of 673c7d1 and 330 in the run
+of 0ee2ae8, whose CPU per conversion was 1.65 times higher, so the total follows the host. It
+stays open against its budget of about 240 minutes (`ci_cpu` in `signoff/pending`). In the
+run of 0ee2ae8 the
+ramp took about 140 minutes of it at the three corners, and the model bench with its
 planted fault about 50, because every one of its 23 runs and of the fault's 20 makes its own
 block simulations. signoff starts its runs in row order, so the testconv runs (11 minutes
 each) start once the ramp's have ended, about 30 minutes in, and end the sign-off. A run's CPU

@@ -301,7 +301,9 @@ from schematic simulation unless a note says extracted.
   (commit a0fb1f4) took 53.1 minutes and 357 minutes of CPU and failed, because the selector
   deck gave no value on two mismatch seeds (Model). The next (commit 9c5b6ac) passed in 52.8
   minutes and 358 minutes of CPU, and the run of commit 0ee2ae8 in 48.9
-  minutes and 330 minutes of CPU. The ramp takes
+  minutes and 330 minutes of CPU. The run of commit 673c7d1 (same circuits and figures)
+  took 31.9 minutes and 212 minutes of CPU at 12.9 s per conversion against 21.4 s, so the
+  total follows the host as much as the benches. In the run of 0ee2ae8 the ramp takes
   about 140 minutes of CPU at its three corners and the model bench with its planted DAC
   fault about 50, so the total stays above the budget of about 240 minutes after the three
   rounds on the model bench (Model); `ci_cpu` in `signoff/pending` holds the figure. The wall
