@@ -210,10 +210,9 @@ budget of 40 cells. A first layout with the code captured on DONE's rise missed 
 | the same before the model, the logic bench and the flow, run of 02a9d8a | 32.3 min, 199 min of CPU | 45 min |
 
 The same circuits and rows took 212 minutes of CPU in the run of 673c7d1 and 330 in the run
-of 0ee2ae8, whose CPU per conversion was 1.65 times higher, so the total follows the host. It
-stays open against its budget of about 240 minutes (`ci_cpu` in `signoff/pending`). In the
-run of 0ee2ae8 the
-ramp took about 140 minutes of it at the three corners, and the model bench with its
+of 0ee2ae8, whose CPU per conversion was 1.65 times higher, so the total follows the host. The
+budget of about 240 minutes stays open (`ci_cpu` in `signoff/pending`). In the run of
+0ee2ae8 the ramp took about 140 minutes at the three corners, and the model bench with its
 planted fault about 50, because every one of its 23 runs and of the fault's 20 makes its own
 block simulations. signoff starts its runs in row order, so the testconv runs (11 minutes
 each) start once the ramp's have ended, about 30 minutes in, and end the sign-off. A run's CPU

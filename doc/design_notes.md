@@ -303,9 +303,9 @@ from schematic simulation unless a note says extracted.
   minutes and 358 minutes of CPU, and the run of commit 0ee2ae8 in 48.9
   minutes and 330 minutes of CPU. The run of commit 673c7d1 (same circuits and figures)
   took 31.9 minutes and 212 minutes of CPU at 12.9 s per conversion against 21.4 s, so the
-  total follows the host as much as the benches. In the run of 0ee2ae8 the ramp takes
+  total follows the host as much as the benches. In the run of 0ee2ae8 the ramp took
   about 140 minutes of CPU at its three corners and the model bench with its planted DAC
-  fault about 50, so the total stays above the budget of about 240 minutes after the three
+  fault about 50, so that total stayed above the budget of about 240 minutes after the three
   rounds on the model bench (Model); `ci_cpu` in `signoff/pending` holds the figure. The wall
   time stays under the 60 minutes because the model's short runs fill the cores beside the
   ramp, and the test-mode runs, which start only once the ramp has ended, finish last.
